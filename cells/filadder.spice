@@ -1,0 +1,35 @@
+* filadder top level. The logic model sar_logic_model (d_cosim) is defined by the deck
+* that includes this file, because it names the built library by the project's path.
+.subckt filadder vdd vss vin vref ibias clk rst_n speed
++ t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t8_0 t8_1 t8_2 t8_3 t8_4 t7_0 t7_1 t7_2 t7_3 t6_0 t6_1 t6_2
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
+
+* logic
+Aclock_in [clk rst_n speed cmp] [lclk lrst_n lspeed lcmp] logic_in
+Alogic [lcmp lspeed lrst_n lclk]
++ [ldone lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0
++ lslow lstrobe_en lsample ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] null sar_logic_model
+Alogic_out [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 lsample lstrobe_en lslow]
++ [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 sample_l strobe_en_l slow_l] logic_out
+Acode_out [lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 lcode7 lcode8 lcode9 ldone]
++ [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done] logic_out
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n input_load=1f
+
+* buffers from the logic into the analog blocks
+Xbuf_sample sample_l sample vdd vss logic_buffer
+Xbuf_strobe strobe_en_l strobe_en vdd vss logic_buffer
+Xbuf_slow slow_l slow vdd vss logic_buffer
+Xbuf_clk clk clk_buf vdd vss logic_buffer
+
+* converter
+Xsh vin vcm dacp dacn xp xn sample vdd vss sample_hold
+Xcmp xn xp clk_buf strobe_en cmp ib_cmp vdd vss comparator
+Xbias ibias slow vg vbus vcm ib_cmp ib_ref ib_out vdd vss bias
+Xref vref bottom s ib_ref vdd vss refbuf
+Xout busp busn dacp dacn vbus ib_out vdd vss dac_output
+Xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t8_0 t8_1 t8_2 t8_3 t8_4 t7_0 t7_1 t7_2 t7_3 t6_0 t6_1 t6_2
++ GATES vdd vss dac_driver
+Xladder bottom busp busn vg GATES vss m2m_ladder
+.ends

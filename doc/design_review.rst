@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and saw only the
+requirements and the plan. A second reading of the plan added four cases (R13 to R16).
+Each row gives the failing case, its severity, the fix, and the run that covers it. A
+cover marked pending is listed in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A MOSFET ladder in voltage mode maps its sum through the square law, so the output
+       bows by several per cent, and an NMOS ladder gated at 1.62 V cannot pass 1.2 V.
+     - blocks the requirement
+     - The ladder is a current divider (Bult and Geelen) with complementary outputs onto
+       capacitive summing nodes.
+     - ``adc_fast``, ``ladder_dnl``
+   * - R2
+     - A PMOS ladder cannot be biased at ss, -40 C (pinch-off near 1.24 V with the gate
+       at 0 V), and at ff, 85 C its pinch-off falls below the buses.
+     - blocks the requirement
+     - NMOS ladder, vg from a threshold-tracking replica, buses at 0.75 V, loads from vdd.
+     - ``adc_fast`` and ``dac_settle`` at the slow corner; the DC headroom runs at the
+       crossings are pending
+   * - R3
+     - Switched ladder units kick the common gate vg by 0.1 to 0.4 V on a full-scale
+       step and cost about 370 uA of gate charge at 500 kS/s.
+     - likely to miss a row
+     - Static units with a saturated lower unit in each leg; small steering pairs switch.
+     - ``dac_settle`` (``vg_move_mv``), ``supply``
+   * - R4
+     - A bus cascode starves at codes 0 and 1023, slews for about 30 ns and loses its
+       phase margin at 78 nA.
+     - likely to miss a row
+     - A standing current of about 4 uA on each bus.
+     - ``loops`` at codes 0, 1, 512, 1022 and 1023; ``dac_settle`` in both directions
+   * - R5
+     - The MSB trial and the opening of the summing-node resets shared one clock edge;
+       each 17 ps of lead is 1 LSB of offset.
+     - likely to miss a row
+     - Hold at the falling edge of the last cycle in the order reset, input switch,
+       C_S+ to vss; MSB trial half a cycle later.
+     - ``adc_fast`` at every corner, which prints the margin between the reset gate
+       crossing and the first DAC step
+   * - R6
+     - The noise budget left out the DAC, the reference and most of kT/C, so a model fed
+       only comparator noise would report 57 dB where 55.5 dB is due.
+     - likely to miss a row, silently
+     - Every term budgeted at 85 C, the vref divider filtered, every term in the model.
+     - ``comparator_noise``; the model is pending
+   * - R7
+     - A trim range sized on the bit's own weight error misses the carry correction, which
+       also holds the scale error of every lower bit.
+     - likely to miss a row
+     - Ranges from the spread of the carry correction, computed by ``filadder.mismatch``.
+     - ``ladder_dnl``; ``tests/test_trim.py`` (a correction beyond a narrow range)
+   * - R8
+     - Full scale depends on the reference loop's offset at 0.2 V (1 mV is 0.5 % of
+       gain) and on the divider's matching.
+     - margin
+     - Large refbuf input pair, matched unit resistors in the divider, gain error over the
+       ten-sample draw.
+     - ``ladder_dnl`` prints ``lsb_na`` for each sample; the recorded gain target is
+       pending
+   * - R9
+     - Switching C_S+ to vss at the hold pulled dacp and, through the loads, the
+       reference node s.
+     - margin
+     - Loads from vdd behind the cascodes; the hold comes half a cycle before the MSB
+       trial.
+     - ``dac_settle`` (``hold_step_mv``)
+   * - R10
+     - Reset held the sampler in track, so the first conversion used an uncharged
+       bootstrap capacitor.
+     - likely to miss a row
+     - The sampler holds during reset with the boost capacitor charging, one full track
+       precedes the first conversion, and the frame that reset ends gives no done.
+     - ``tests/rtl/sar_logic_tb.sv``; ``adc_fast`` from power-up; the Icarus reset test
+       is pending
+   * - R11
+     - A speed change in mid-frame finished a frame with the wrong bias and flagged its
+       code valid.
+     - margin
+     - Two-flop synchroniser; a change abandons the frame, applies the bias at once and
+       withholds done for one whole frame.
+     - ``tests/rtl/sar_logic_tb.sv`` (a change each way)
+   * - R12
+     - Capacitance-only extraction hides the ladder's wiring resistance (31 Ohm on the
+       MSB leg is about 2 LSB).
+     - likely to miss a row on the drawn ladder
+     - I x R of at most 0.05 mV on every leg and series path, from the layout script.
+     - pending (the ladder is not drawn yet)
+   * - R13
+     - With xp = xn the summing nodes move 0.29 V in common mode over the input range; a
+       complementary preamplifier handing over between its pairs inside that range turns
+       their independent offsets into about 5 LSB of input-dependent offset.
+     - likely to miss a row, silently
+     - vcm is 0.82 x vdd, so the NMOS pair carries every decision from vcm - 0.29 V to
+       vcm at every corner.
+     - the comparator's offset against common mode over mismatch samples, and an offset
+       that depends on common mode in the model, are pending
+   * - R14
+     - The eight inputs at 128k + 64.3 LSB lie 63 LSB or more from the trial levels of
+       bits 9 to 7, so slow settling of the DAC or the preamplifier never shows.
+     - margin
+     - Three of the eight inputs sit 3.3 LSB from a trial level on the side where slow
+       settling errs: 508.7, 259.3 and 764.7.
+     - ``adc_fast``; preamplifier settling in the model is pending
+   * - R15
+     - A model with nominal weights passes SNDR and INL while a trimmed, mismatched ladder
+       with a 0.9 LSB bow would give about 55.7 dB.
+     - likely to miss a row, silently
+     - The model must run with the trimmed weights of every ``ladder_dnl`` sample at the
+       same corner and report the worst SNDR and INL, with about 0.25 LSB rms left for
+       nonlinearity.
+     - pending (the model is not built yet)
+   * - R16
+     - The trimmed error drifts from typical to the corners: the forced current sets the
+       overdrive, which falls by nearly 20 % at the slow corner, so threshold mismatch
+       weighs about 20 % more while the trim is held.
+     - likely to miss a row
+     - The units were sized before layout for about 0.46 LSB rms at the bit 9 carry
+       (0.1 % per unit), and the trim ranges recomputed from that.
+     - ``ladder_dnl`` at the slow and fast corners with the typical trim held

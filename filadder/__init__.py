@@ -1,0 +1,1 @@
+"""Measurement and trim scripts of the filadder converter."""

@@ -1,0 +1,125 @@
+`timescale 1ns/1ps
+
+module sar_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       speed,
+    input  logic       cmp,
+    output logic [9:0] d,
+    output logic       sample,
+    output logic       strobe_en,
+    output logic       slow,
+    output logic [9:0] code,
+    output logic       done
+);
+
+    localparam logic [4:0] FirstTrack = 5'd10;
+    localparam logic [4:0] LastFast = 5'd11;
+    localparam logic [4:0] LastSlow = 5'd29;
+
+    logic       speed_meta, speed_sync;
+    logic       fast;
+    logic [4:0] cycle;
+    logic       valid;
+    logic       track_rise, track_fall;
+    logic [9:0] trial;
+
+    logic [4:0] last;
+    logic       change;
+    logic [4:0] cycle_next;
+
+    assign last = fast ? LastFast : LastSlow;
+    assign change = speed_sync != fast;
+
+    always_comb begin
+        if (change)
+            cycle_next = FirstTrack;
+        else if (cycle == last)
+            cycle_next = '0;
+        else
+            cycle_next = cycle + 5'd1;
+    end
+
+    // speed synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            speed_meta <= 1'b1;
+            speed_sync <= 1'b1;
+        end else begin
+            speed_meta <= speed;
+            speed_sync <= speed_meta;
+        end
+    end
+
+    // frame counter and mode
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fast <= 1'b1;
+            cycle <= FirstTrack - 5'd1;
+            valid <= 1'b0;
+        end else begin
+            cycle <= cycle_next;
+            if (change) begin
+                fast <= speed_sync;
+                valid <= 1'b0;
+            end else if (cycle_next == FirstTrack) begin
+                valid <= 1'b1;
+            end
+        end
+    end
+
+    // successive approximation
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial <= '0;
+            code <= '0;
+            done <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (change) begin
+                trial <= '0;
+            end else if (cycle_next == '0) begin
+                trial <= 10'b10_0000_0000;
+            end else if (cycle_next <= FirstTrack) begin
+                // cycle k has just ended: keep or drop bit 9-k, try the next one
+                for (int k = 0; k < 10; k++) begin
+                    if (cycle == 5'(k)) begin
+                        trial[9 - k] <= cmp;
+                        if (k < 9)
+                            trial[8 - k] <= 1'b1;
+                    end
+                end
+                if (cycle_next == FirstTrack) begin
+                    trial <= '0;
+                    if (valid) begin
+                        code <= {trial[9:1], cmp};
+                        done <= 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // sampler: rises with cycle 10, falls on the falling edge of the last cycle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            track_rise <= 1'b0;
+            strobe_en <= 1'b0;
+        end else begin
+            track_rise <= cycle_next >= FirstTrack;
+            strobe_en <= cycle_next < FirstTrack;
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            track_fall <= 1'b1;
+        else
+            track_fall <= !(cycle == last && !change);
+    end
+
+    assign sample = track_rise & track_fall;
+    assign d = trial;
+    assign slow = !fast;
+
+endmodule

@@ -1,0 +1,136 @@
+`timescale 1ns/1ps
+
+module sar_logic_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       speed = 1'b1;
+    logic       cmp;
+    logic [9:0] d, code;
+    logic       sample, strobe_en, slow, done;
+
+    int         level = 300;
+    int         failures = 0;
+    int         passes = 0;
+    real        half_period = 83.333;
+
+    sar_logic dut (.*);
+
+    always #(half_period) clk = ~clk;
+
+    // ideal comparator: the input lies above the trial level
+    assign cmp = level >= d;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passes++;
+        end else begin
+            failures++;
+            $display("FAIL %0t: %s", $time, what);
+        end
+    endtask
+
+    // the level is set between frames, so the next done carries it
+    task automatic expect_code(input int value);
+        level = value;
+        @(posedge done);
+        @(negedge clk);
+        check(code == 10'(value), $sformatf("code %0d, expected %0d", code, value));
+    endtask
+
+    // sampler and strobe timing of one frame
+    int strobes, dones;
+    task automatic measure_frame(input int cycles);
+        time rise_time;
+        @(negedge sample);
+        check(clk == 1'b0, "sample did not fall on a falling clock edge");
+        strobes = 0;
+        while (!sample) begin
+            @(negedge clk or posedge sample);
+            if (!sample && !clk && strobe_en) strobes++;
+        end
+        rise_time = $time;
+        check(clk == 1'b1, "sample did not rise on a rising clock edge");
+        check(strobes == 10, $sformatf("%0d strobes in a frame, expected 10", strobes));
+        check(d == 0, "DAC not at code 0 while tracking");
+        @(negedge sample);
+        check(($time - rise_time) > (cycles - 11) * 2 * half_period,
+              $sformatf("track of %0t ns is short", $time - rise_time));
+    endtask
+
+    initial begin
+        // reset: sampler held, no done in the first frame
+        repeat (5) @(posedge clk);
+        check(sample == 1'b0, "sampler tracks during reset");
+        check(strobe_en == 1'b0, "strobe enabled during reset");
+        check(done == 1'b0, "done during reset");
+        #7 rst_n = 1'b1;
+
+        fork
+            begin : first_frame
+                @(posedge done);
+                check(0, "done before the first whole frame");
+            end
+            begin
+                @(posedge sample);
+                @(negedge sample);
+            end
+        join_any
+        disable first_frame;
+
+        // fast frames
+        measure_frame(12);
+        expect_code(300);
+        expect_code(0);
+        expect_code(1023);
+        expect_code(512);
+        expect_code(511);
+        check(slow == 1'b0, "slow raised in fast mode");
+
+        // fast to slow, mid frame
+        @(posedge strobe_en);
+        repeat (3) @(posedge clk);
+        speed = 1'b0;
+        level = 77;
+        dones = 0;
+        begin
+            repeat (30 + 3) begin
+                @(posedge clk);
+                if (done) dones++;
+            end
+            check(dones == 0, $sformatf("%0d done pulses in the frame after a change to slow", dones));
+        end
+        check(slow == 1'b1, "slow not raised after the change");
+        half_period = 333.333;
+        measure_frame(30);
+        expect_code(77);
+        expect_code(900);
+
+        // slow to fast, mid frame
+        @(posedge strobe_en);
+        repeat (5) @(posedge clk);
+        speed = 1'b1;
+        half_period = 83.333;
+        dones = 0;
+        begin
+            repeat (12 + 3) begin
+                @(posedge clk);
+                if (done) dones++;
+            end
+            check(dones == 0, $sformatf("%0d done pulses in the frame after a change to fast", dones));
+        end
+        check(slow == 1'b0, "slow still raised after the change");
+        expect_code(640);
+
+        $display("%0d passed, %0d failed", passes, failures);
+        $finish;
+    end
+
+    initial begin
+        #2_000_000;
+        $display("FAIL: time-out");
+        $display("0 passed, 1 failed");
+        $finish;
+    end
+
+endmodule
