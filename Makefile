@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all cosim test pytest rtl-test conversion sim signoff check clean
+.PHONY: all cosim test pytest rtl-test conversion sim signoff check clean division
 
 all: cosim
 
@@ -48,3 +48,12 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# the M-2M divider of identical units at the three corners, against binary ratios
+division:
+	mkdir -p build/division
+	for corner in tt slow fast; do \
+		sed 's/MC_MM_SWITCH=1/MC_MM_SWITCH=0/' tests/fixtures/signoff_header_$${corner}_sample_1.spice > build/division/header.spice; \
+		echo "corner $$corner"; \
+		ngspice -b tests/cases/m2m_division.sp 2>&1 | grep ' = '; \
+	done | tee build/division/division.log

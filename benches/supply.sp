@@ -21,8 +21,8 @@ Vclk_slow clk_slow 0 pulse(0 {vdd} {tslow + 2*tclk} 0.3n 0.3n {2*tclk - 0.3n} {4
 Bclk clk_src 0 v = time < {tslow} ? v(clk_fast) : v(clk_slow)
 Vspeed speed_src 0 pwl(0 {vdd} {tslow} {vdd} {tslow + 1n} 0)
 
-.options method=gear
-.tran 0.5n {tslow + 4*tclk*(3 + 30) + 0.5u}
+.options method=gear klu
+.tran 0.5n {tslow + 4*tclk*(3 + 30) + 0.5u} 0 1n
 .save v(vdd) i(Vsupply) v(xdut.sample) v(speed)
 
 .control

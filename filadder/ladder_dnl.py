@@ -45,17 +45,17 @@ def typical_header(header):
     return text
 
 
-def trim_ports():
-    return [f"t{bit}_{branch}" for bit, count in TRIM_BITS.items() for branch in range(count)]
+def gate_names():
+    names = [f"{side}{bit}" for bit in range(BITS) for side in ("gp", "gn")]
+    names += [f"t{side}{bit}_{branch}" for bit, count in TRIM_BITS.items()
+              for branch in range(count) for side in ("p", "n")]
+    return names
 
 
 def fixture(vdd):
-    """The ladder with its driver, bias and reference buffer; buses held at 0.75 V."""
-    data = " ".join(f"d{bit}" for bit in range(BITS))
-    trims = " ".join(trim_ports())
-    gates = " ".join(f"gp{bit} gn{bit}" for bit in range(BITS)) + " " + " ".join(
-        f"tp{bit}_{branch} tn{bit}_{branch}" for bit, count in TRIM_BITS.items() for branch in range(count))
-    sources = "\n".join(f"V{port} {port} 0 0" for port in data.split() + trims.split())
+    """The ladder with its bias and reference buffer; buses held at 0.75 V, gates at the rails."""
+    gates = " ".join(gate_names())
+    sources = "\n".join(f"V{gate} {gate} 0 0" for gate in gate_names())
     return f"""
 Vsupply vdd 0 {vdd}
 Vref vref 0 {{vref}}
@@ -63,7 +63,6 @@ Ibias vdd ibias 10u
 Vbusp busp 0 0.75
 Vbusn busn 0 0.75
 {sources}
-Xdriver {data} {trims} {gates} vdd 0 dac_driver
 Xladder bottom busp busn vg {gates} 0 m2m_ladder
 Xbias ibias 0 vg vbus vcm ib_cmp ib_ref ib_out vdd 0 bias
 Xref vref bottom s ib_ref vdd 0 refbuf
@@ -73,18 +72,29 @@ Rout vdd ib_out 100k
 
 
 def settings_of(code, trims):
-    """Source levels for one DC run: main code and trim codes {bit: code}."""
-    levels = {f"d{bit}": (code >> bit) & 1 for bit in range(BITS)}
+    """Steering gate levels for one DC run: main code and trim codes {bit: code}.
+
+    A main bit steers its group to busp when set. A trim branch follows its bit
+    when its trim bit is set and the bit's complement otherwise, as dac_driver
+    does.
+    """
+    levels = {}
+    for bit in range(BITS):
+        on = (code >> bit) & 1
+        levels[f"gp{bit}"], levels[f"gn{bit}"] = on, 1 - on
     for bit, count in TRIM_BITS.items():
+        on = (code >> bit) & 1
         for branch in range(count):
-            levels[f"t{bit}_{branch}"] = (trims.get(bit, 0) >> branch) & 1
+            follow = (trims.get(bit, 0) >> branch) & 1
+            to_busp = 1 if on == follow else 0
+            levels[f"tp{bit}_{branch}"], levels[f"tn{bit}_{branch}"] = to_busp, 1 - to_busp
     return levels
 
 
 def deck(header_path, netlist_path, vdd, runs):
     """One ngspice deck that runs an operating point for each (name, levels) in runs."""
     lines = [f"ladder dc runs", f".include {header_path}", f".include {netlist_path}", fixture(vdd),
-             ".options reltol=1e-7 abstol=1e-15 vntol=1e-10 gmin=1e-15", ".control", "set num_threads=1"]
+             ".options reltol=1e-6 abstol=1e-14 vntol=1e-9 klu", ".control", "set num_threads=1"]
     for name, levels in runs:
         for port, level in levels.items():
             lines.append(f"alter V{port} dc = {level * vdd:.6g}")
@@ -122,8 +132,20 @@ def branch_runs():
     runs = []
     for bit, count in TRIM_BITS.items():
         for branch in range(count):
-            runs.append((f"gain{bit}_{branch}", settings_of(1 << bit, {bit: 1 << branch})))
+            runs.append((f"on{bit}_{branch}", settings_of(1 << bit, {bit: 1 << branch})))
     return runs
+
+
+def branch_gains(figures):
+    """Weight that each trim branch adds to its bit when its code bit goes from 0 to 1.
+
+    With the bit set, a following branch adds its current to busp where a
+    complementing one took it away, and with the bit clear the reverse holds,
+    so the weight changes by twice the current that the branch moves.
+    """
+    return {bit: np.array([2.0 * (figures[f"on{bit}_{branch}"] - figures[f"base_bit{bit}"])
+                           for branch in range(count)])
+            for bit, count in TRIM_BITS.items()}
 
 
 def mid_codes():
@@ -135,10 +157,7 @@ def find_trim(folder, header_text, netlist_path):
     figures = simulate(folder, "typical", typical_header(header_text), netlist_path, TYPICAL["vdd"],
                        weight_runs("base", {}) + branch_runs())
     _, weights = weights_from(figures, "base")
-    gains = {bit: np.array([figures[f"gain{bit}_{branch}"] - figures[f"base_bit{bit}"]
-                            for branch in range(count)])
-             for bit, count in TRIM_BITS.items()}
-    return trim.pick_codes(weights, gains)
+    return trim.pick_codes(weights, branch_gains(figures))
 
 
 def carry_runs(trims):

@@ -33,11 +33,26 @@ def test_header_missing_a_corner_line_fails():
         ladder_dnl.typical_header(broken)
 
 
-def test_settings_of_sets_code_and_trim_bits():
-    levels = ladder_dnl.settings_of(0b1000000001, {9: 0b100001, 6: 0b100})
-    assert levels["d0"] == 1 and levels["d9"] == 1 and levels["d5"] == 0
-    assert levels["t9_0"] == 1 and levels["t9_5"] == 1 and levels["t9_1"] == 0
-    assert levels["t6_2"] == 1 and levels["t8_0"] == 0
+def test_settings_steer_main_bits():
+    levels = ladder_dnl.settings_of(0b1000000001, {})
+    assert (levels["gp0"], levels["gn0"]) == (1, 0)
+    assert (levels["gp9"], levels["gn9"]) == (1, 0)
+    assert (levels["gp5"], levels["gn5"]) == (0, 1)
+
+
+def test_trim_branch_follows_its_bit_or_the_complement():
+    following = ladder_dnl.settings_of(1 << 9, {9: 0b000001})
+    assert (following["tp9_0"], following["tn9_0"]) == (1, 0)
+    assert (following["tp9_1"], following["tn9_1"]) == (0, 1)
+    idle = ladder_dnl.settings_of(0, {9: 0b000001})
+    assert (idle["tp9_0"], idle["tn9_0"]) == (0, 1)
+    assert (idle["tp9_1"], idle["tn9_1"]) == (1, 0)
+
+
+def test_every_ladder_gate_has_a_level():
+    levels = ladder_dnl.settings_of(0, {})
+    assert sorted(levels) == sorted(ladder_dnl.gate_names())
+    assert len(levels) == 2 * (10 + 6 + 5 + 4 + 3)
 
 
 def unit_current(tmp_path, header_text, label):

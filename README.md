@@ -1,0 +1,89 @@
+# filadder
+
+filadder is a 10-bit successive-approximation ADC for a multi-sensor interface on SKY130.
+It converts a single-ended input of 0 to 1.2 V at 500 kS/s from a 6 MHz clock (fast mode,
+12 cycles a conversion) or at 50 kS/s from a 1.5 MHz clock (slow mode, 30 cycles, with the
+comparator and reference-buffer bias cut fourfold). The DAC steers the currents of a
+MOSFET-only current divider on one gate voltage into two buses, and the upper bits are
+adjusted by small M-2M trim sub-ladders. The sampled input and the two complementary DAC
+outputs meet on two capacitive summing nodes, and a comparator decides the sign of their
+difference. The SAR logic is SystemVerilog and runs inside the ngspice transient through
+d_cosim and Verilator.
+
+```
+ vin ─[1k]─ bootstrapped switch ─ C_S+ ─┬─ xp ─┐
+                       (C_S- to vss)    │      ├─ comparator ── sar_logic ── code[9:0], done
+   dacp ─────────────────────── C_D+ ───┘      │       ▲             │
+   dacn ─────────────────────── C_D- ───── xn ─┘      clk            │ d[9:0], sample, slow
+                                                                     ▼
+ vdd ─ R_L ─ dacp/dacn ─ dac_output (regulated cascodes) ─ busp/busn ─ steering ◄─ dac_driver
+                                                                     │
+                        m2m_ladder (static units on vg, trim sub-ladders) ─ bottom ─ M_s ─ s ─ R_ref
+                                                                               ▲      │
+                                                              vref/6 ─ refbuf ─┘◄─────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The two commands:
+
+| Command | What it runs |
+|---|---|
+| `make conversion` | the eight DC inputs in fast mode at the typical corner, whole circuit on transistors with the logic in the loop |
+| `make check` | the Python and logic tests, then `signoff run signoff/filadder.toml` over every bench and corner |
+
+`make sim BENCH=dac_settle CORNER=slow` runs one bench at one corner, and `make division`
+prints the division error of a plain M-2M divider in the kit's models. `make check` is
+what CI runs through `.ci/run`.
+
+The project needs these tools on the path: ngspice 45 with d_cosim and its `vlnggen`
+script, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
+packages in `requirements.txt` (numpy, scipy, pytest, matplotlib), and `signoff`, the
+sign-off command that judges every bench against the specification's limits. The last
+line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Blocks
+
+| Cell | Function |
+|---|---|
+| `sample_hold` | bootstrapped NMOS switch onto C_S+ (cap_mim_m3_1), bottom-plate switch, dummy C_S-, coupling caps C_D+ and C_D-, reset switches of xp and xn |
+| `m2m_ladder` | current divider of static NMOS units on vg, steering pairs, trim pool and M-2M trim sub-ladders for bits 9 to 6 |
+| `dac_driver` | transistor buffers to the steering gates, trim steering logic |
+| `dac_output` | regulated NMOS cascodes holding busp and busn at vbus, standing currents, load resistors |
+| `refbuf` | two-stage Miller op-amp forcing vref/6 across R_ref through M_s |
+| `comparator` | complementary-input preamplifier, StrongARM latch, SR output |
+| `bias` | mirrors from the 10 uA bias current, vg, vbus, vcm |
+| `logic_buffer` | buffers from the logic to the sampler, the comparator and the bias |
+| `filadder` | top level, with `sar_logic` through d_cosim |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vin | input | 0 to 1.2 V, driven through 1 kOhm |
+| vref | input | 1.2 V reference |
+| ibias | input | 10 uA into the pin |
+| clk | input | 6 MHz fast, 1.5 MHz slow |
+| rst_n | input | asynchronous reset, active low |
+| speed | input | 1 fast, 0 slow |
+| t9_0..t9_5, t8_0..t8_4, t7_0..t7_3, t6_0..t6_2 | input | static trim codes of bits 9 to 6 |
+| code0..code9 | output | result, updated at the end of each conversion |
+| done | output | high for one clock cycle when the code is updated |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, and the top level |
+| `benches/` | ngspice decks, one for each group of figures |
+| `rtl/` | SAR logic and its d_cosim wrapper |
+| `filadder/` | Python measurement and trim scripts |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest tests, the logic's directed bench, test cases and fixtures |
+| `doc/` | design review, design notes and datasheet |
