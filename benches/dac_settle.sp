@@ -51,19 +51,23 @@ Vt9_1 t9_1 0 0
 Vt9_2 t9_2 0 0
 Vt9_3 t9_3 0 0
 Vt9_4 t9_4 0 0
-Vt9_5 t9_5 0 {vdd}
+Vt9_5 t9_5 0 0
+Vt9_6 t9_6 0 {vdd}
 Vt8_0 t8_0 0 0
 Vt8_1 t8_1 0 0
 Vt8_2 t8_2 0 0
 Vt8_3 t8_3 0 0
-Vt8_4 t8_4 0 {vdd}
+Vt8_4 t8_4 0 0
+Vt8_5 t8_5 0 {vdd}
 Vt7_0 t7_0 0 0
 Vt7_1 t7_1 0 0
 Vt7_2 t7_2 0 0
-Vt7_3 t7_3 0 {vdd}
+Vt7_3 t7_3 0 0
+Vt7_4 t7_4 0 {vdd}
 Vt6_0 t6_0 0 0
 Vt6_1 t6_1 0 0
-Vt6_2 t6_2 0 {vdd}
+Vt6_2 t6_2 0 0
+Vt6_3 t6_3 0 {vdd}
 
 * input at mid scale
 Vin vin_src 0 {vref/2}
@@ -71,15 +75,17 @@ Rin vin_src vin 1k
 
 Xbias ibias slow vg vbus vcm ib_cmp ib_ref ib_out vdd 0 bias
 Xref vref bottom s ib_ref vdd 0 refbuf
-Xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t8_0 t8_1 t8_2 t8_3 t8_4
-+ t7_0 t7_1 t7_2 t7_3 t6_0 t6_1 t6_2 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6
-+ gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2 tp9_3 tn9_3 tp9_4 tn9_4
-+ tp9_5 tn9_5 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp7_0 tn7_0
-+ tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 vdd 0 dac_driver
+Xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t9_6 t8_0 t8_1 t8_2 t8_3
++ t8_4 t8_5 t7_0 t7_1 t7_2 t7_3 t7_4 t6_0 t6_1 t6_2 t6_3 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3
++ gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2
++ tp9_3 tn9_3 tp9_4 tn9_4 tp9_5 tn9_5 tp9_6 tn9_6 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2
++ tp8_3 tn8_3 tp8_4 tn8_4 tp8_5 tn8_5 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3
++ tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 vdd 0 dac_driver
 Xladder bottom busp busn vg gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7
 + gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2 tp9_3 tn9_3 tp9_4 tn9_4 tp9_5
-+ tn9_5 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp7_0 tn7_0 tp7_1
-+ tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 0 m2m_ladder
++ tn9_5 tp9_6 tn9_6 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp8_5
++ tn8_5 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1
++ tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 0 m2m_ladder
 Xout busp busn dacp dacn vbus ib_out vdd 0 dac_output
 Xsh vin vcm dacp dacn xp xn sample vdd 0 sample_hold
 Xcmp xn xp clk strobe_en out ib_cmp vdd 0 comparator

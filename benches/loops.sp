@@ -27,7 +27,8 @@ Xsink g_sink bottom s 0 refbuf_sink
 * ladder at the code, steering gates through 100 ohm
 * trim at mid code, the top branch of each trim follows its bit and the others its complement
 Xladder bottom busp busn vg gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9
-+ gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gp9 gn9 gn8 gp8 gn8 gp8 gn8 gp8 gn8 gp8 gp8 gn8 gn7 gp7 gn7 gp7 gn7 gp7 gp7 gn7 gn6 gp6 gn6 gp6 gp6 gn6 0 m2m_ladder
++ gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gp9 gn9 gn8 gp8 gn8 gp8 gn8 gp8 gn8 gp8 gn8 gp8 gp8 gn8
++ gn7 gp7 gn7 gp7 gn7 gp7 gn7 gp7 gp7 gn7 gn6 gp6 gn6 gp6 gn6 gp6 gp6 gn6 0 m2m_ladder
 Vgp0 gp0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Rgp0 gp0_src gp0 100
 Vgn0 gn0_src 0 {vdd*(1-(floor(code/1)-2*floor(code/2)))}

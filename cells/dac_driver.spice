@@ -27,12 +27,12 @@ XMnb1 y b1 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 
 XMnb2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt dac_driver d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t8_0 t8_1
-+ t8_2 t8_3 t8_4 t7_0 t7_1 t7_2 t7_3 t6_0 t6_1 t6_2 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4
-+ gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2 tp9_3
-+ tn9_3 tp9_4 tn9_4 tp9_5 tn9_5 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4
-+ tn8_4 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2
-+ tn6_2 vdd vss
+.subckt dac_driver d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t9_6 t8_0
++ t8_1 t8_2 t8_3 t8_4 t8_5 t7_0 t7_1 t7_2 t7_3 t7_4 t6_0 t6_1 t6_2 t6_3 gp0 gn0 gp1 gn1
++ gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1
++ tp9_2 tn9_2 tp9_3 tn9_3 tp9_4 tn9_4 tp9_5 tn9_5 tp9_6 tn9_6 tp8_0 tn8_0 tp8_1 tn8_1
++ tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp8_5 tn8_5 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2
++ tp7_3 tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 vdd vss
 
 * main bits
 Xfirst9 d9 db9 vdd vss drv_inv_strong
@@ -144,6 +144,9 @@ Xtn9_4 dd9 t9_4 db9 tb9_4 tn9_4 vdd vss drv_aoi
 Xtb9_5 t9_5 tb9_5 vdd vss drv_inv
 Xtp9_5 dd9 tb9_5 db9 t9_5 tp9_5 vdd vss drv_aoi
 Xtn9_5 dd9 t9_5 db9 tb9_5 tn9_5 vdd vss drv_aoi
+Xtb9_6 t9_6 tb9_6 vdd vss drv_inv
+Xtp9_6 dd9 tb9_6 db9 t9_6 tp9_6 vdd vss drv_aoi
+Xtn9_6 dd9 t9_6 db9 tb9_6 tn9_6 vdd vss drv_aoi
 
 * trim bit 8, follows d8 when its trim bit is set
 Xtb8_0 t8_0 tb8_0 vdd vss drv_inv
@@ -161,6 +164,9 @@ Xtn8_3 dd8 t8_3 db8 tb8_3 tn8_3 vdd vss drv_aoi
 Xtb8_4 t8_4 tb8_4 vdd vss drv_inv
 Xtp8_4 dd8 tb8_4 db8 t8_4 tp8_4 vdd vss drv_aoi
 Xtn8_4 dd8 t8_4 db8 tb8_4 tn8_4 vdd vss drv_aoi
+Xtb8_5 t8_5 tb8_5 vdd vss drv_inv
+Xtp8_5 dd8 tb8_5 db8 t8_5 tp8_5 vdd vss drv_aoi
+Xtn8_5 dd8 t8_5 db8 tb8_5 tn8_5 vdd vss drv_aoi
 
 * trim bit 7, follows d7 when its trim bit is set
 Xtb7_0 t7_0 tb7_0 vdd vss drv_inv
@@ -175,6 +181,9 @@ Xtn7_2 dd7 t7_2 db7 tb7_2 tn7_2 vdd vss drv_aoi
 Xtb7_3 t7_3 tb7_3 vdd vss drv_inv
 Xtp7_3 dd7 tb7_3 db7 t7_3 tp7_3 vdd vss drv_aoi
 Xtn7_3 dd7 t7_3 db7 tb7_3 tn7_3 vdd vss drv_aoi
+Xtb7_4 t7_4 tb7_4 vdd vss drv_inv
+Xtp7_4 dd7 tb7_4 db7 t7_4 tp7_4 vdd vss drv_aoi
+Xtn7_4 dd7 t7_4 db7 tb7_4 tn7_4 vdd vss drv_aoi
 
 * trim bit 6, follows d6 when its trim bit is set
 Xtb6_0 t6_0 tb6_0 vdd vss drv_inv
@@ -186,5 +195,8 @@ Xtn6_1 dd6 t6_1 db6 tb6_1 tn6_1 vdd vss drv_aoi
 Xtb6_2 t6_2 tb6_2 vdd vss drv_inv
 Xtp6_2 dd6 tb6_2 db6 t6_2 tp6_2 vdd vss drv_aoi
 Xtn6_2 dd6 t6_2 db6 tb6_2 tn6_2 vdd vss drv_aoi
+Xtb6_3 t6_3 tb6_3 vdd vss drv_inv
+Xtp6_3 dd6 tb6_3 db6 t6_3 tp6_3 vdd vss drv_aoi
+Xtn6_3 dd6 t6_3 db6 tb6_3 tn6_3 vdd vss drv_aoi
 
 .ends

@@ -33,10 +33,11 @@ Cwgate gate vss 5f
 XMcas drain gate bus vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
 * 12 ua standing current, 4 ua left only 37 degrees at code 0
 XMsink bus nb vss vss sky130_fd_pr__nfet_01v8 w=108 l=4 nf=3 ad=20.88 as=20.88 pd=145.16 ps=145.16
-* each 2.5 kohm / (1 - f), f = 1/257 taken by the trim pool
-XRload1 vdd load1 vss sky130_fd_pr__res_high_po w=2.85 l=20.75
-XRload2 load1 load2 vss sky130_fd_pr__res_high_po w=2.85 l=20.75
-XRload3 load2 drain vss sky130_fd_pr__res_high_po w=2.85 l=20.75
+* r_l = 3 r_ref / (1 - f) with f = 1/129, the trim pool's share of i_ref at tt
+* each third is r_ref's strip lengthened to 2.5 kohm x 129/128, the fixed head resistance included
+XRload1 vdd load1 vss sky130_fd_pr__res_high_po w=2.85 l=20.83
+XRload2 load1 load2 vss sky130_fd_pr__res_high_po w=2.85 l=20.83
+XRload3 load2 drain vss sky130_fd_pr__res_high_po w=2.85 l=20.83
 * wire, estimate
 Cwdrain drain vss 10f
 .ends

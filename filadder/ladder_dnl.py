@@ -18,7 +18,7 @@ from filadder import linearity, trim
 from filadder.spice_output import SpiceOutputError, read_figures
 
 BITS = 10
-TRIM_BITS = {9: 6, 8: 5, 7: 4, 6: 3}
+TRIM_BITS = {9: 7, 8: 6, 7: 5, 6: 4}
 TYPICAL = {"temp": 27.0, "vdd": 1.8}
 END = "ladder_dc_done"
 

@@ -113,3 +113,14 @@ def trim_bits(carry_sigma_lsb, step_lsb, coverage=4.0):
         raise ValueError("step and sigma must be positive")
     steps = 2.0 * coverage * carry_sigma_lsb / step_lsb
     return max(1, math.ceil(math.log2(steps + 1.0)))
+
+
+def array_carry_sigma(sigma_unit, unit_lsb=2.0, bits=10):
+    """Sigma in LSB of each major-carry step of a binary array of identical units.
+
+    Bit k is 2^k / unit_lsb units in parallel (bit 0 counted as one), so the
+    carry step w_k - sum(w_j, j < k) sums as many independent unit errors as
+    there are units in bit k and below.
+    """
+    units = np.maximum(2.0 ** np.arange(bits) / unit_lsb, 1.0)
+    return np.array([unit_lsb * sigma_unit * math.sqrt(units[: k + 1].sum()) for k in range(bits)])

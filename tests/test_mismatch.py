@@ -63,3 +63,21 @@ def test_unit_sigma_scales_with_area():
     small = mismatch.unit_sigma(3.356, 12, 2, 6)
     large = mismatch.unit_sigma(3.356, 48, 8, 6)
     assert small / large == pytest.approx(4.0)
+
+
+def test_array_carry_sigma_counts_every_unit_at_and_below_the_bit():
+    sigmas = mismatch.array_carry_sigma(0.0105)
+    assert sigmas[9] == pytest.approx(2 * 0.0105 * np.sqrt(256 + 128 + 64 + 32 + 16 + 8 + 4 + 2 + 1 + 1))
+    assert sigmas[9] == pytest.approx(0.475, abs=0.005)
+    assert sigmas[9] / sigmas[8] == pytest.approx(np.sqrt(2), rel=0.01)
+
+
+def test_array_carry_sigma_agrees_with_monte_carlo():
+    rng = np.random.default_rng(3)
+    units = [max(2 ** k // 2, 1) for k in range(10)]
+    draws = []
+    for _ in range(4000):
+        weights = np.array([2.0 * (count + rng.normal(0, 0.01 * np.sqrt(count))) for count in units])
+        weights[0] = 2.0 * (1 + rng.normal(0, 0.01)) / 2
+        draws.append(weights[9] - weights[:9].sum())
+    assert np.std(draws) == pytest.approx(mismatch.array_carry_sigma(0.01)[9], rel=0.06)

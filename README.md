@@ -72,7 +72,7 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | clk | input | 6 MHz fast, 1.5 MHz slow |
 | rst_n | input | asynchronous reset, active low |
 | speed | input | 1 fast, 0 slow |
-| t9_0..t9_5, t8_0..t8_4, t7_0..t7_3, t6_0..t6_2 | input | static trim codes of bits 9 to 6 |
+| t9_0..t9_6, t8_0..t8_5, t7_0..t7_4, t6_0..t6_3 | input | static trim codes of bits 9 to 6, 1/16 LSB a step |
 | code0..code9 | output | result, updated at the end of each conversion |
 | done | output | high for one clock cycle when the code is updated |
 
