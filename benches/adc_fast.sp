@@ -6,7 +6,8 @@ adc_fast: eight DC inputs in fast mode, from power-up and reset
 * 764.7), on the side where a slow DAC or preamplifier decides wrongly
 .param fclk = 6e6
 .param frame = 12
-.param trst = 2.3u
+* reset is held while the bias and the reference settle from the supply ramp (about 14 us)
+.param trst = 15u
 .param lsb = {vref/1024}
 .param vin0 = {64.3*lsb} vin1 = {192.3*lsb} vin2 = {259.3*lsb} vin3 = {508.7*lsb}
 .param vin4 = {576.3*lsb} vin5 = {704.3*lsb} vin6 = {764.7*lsb} vin7 = {960.3*lsb}
@@ -25,7 +26,7 @@ Vin vin_src 0 pwl(0 {vin0}
 + {thold0 + 5*tframe + 30n} {vin5} {thold0 + 5*tframe + 40n} {vin6}
 + {thold0 + 6*tframe + 30n} {vin6} {thold0 + 6*tframe + 40n} {vin7})
 
-.options method=gear klu
+.options method=gear klu bypass=1
 .tran 0.2n {thold0 + 8*tframe + 0.3u} 0 1n
 .save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 

@@ -2,16 +2,15 @@ adc_slow: three DC inputs in slow mode, from power-up and reset
 .include cells/filadder.spice
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=50p
 
-* the logic leaves reset in fast mode, so the synchronised speed pin abandons the first
-* frame and the first whole slow frame gives no done
+* the logic takes slow mode from the pin before its first frame, which tracks for 13 us
+* while the bias and reference settle
 .param fclk = 1.5e6
 .param frame = 30
-.param trst = 2.3u
+.param trst = 3u
 .param lsb = {vref/1024}
 .param vin0 = {64.3*lsb} vin1 = {576.3*lsb} vin2 = {960.3*lsb}
 .param tframe = {frame/fclk}
-.param tchange = {tfirst + 2/fclk}
-.param tdone0 = {tchange + 2*tframe}
+.param tdone0 = {tfirst + 2/fclk + tframe}
 .include benches/converter.spi
 
 Vclk clk_src 0 pulse(0 {vdd} {tdelay} 0.3n 0.3n {tclk/2 - 0.3n} {tclk})
@@ -21,7 +20,7 @@ Vin vin_src 0 pwl(0 {vin0}
 + {tdone0 + 50n} {vin0} {tdone0 + 60n} {vin1}
 + {tdone0 + tframe + 50n} {vin1} {tdone0 + tframe + 60n} {vin2})
 
-.options method=gear klu
+.options method=gear klu bypass=1
 .tran 0.5n {tdone0 + 2*tframe + 1u} 0 2n
 .save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 

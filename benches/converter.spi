@@ -5,7 +5,7 @@
 .param tclk = {1/fclk}
 .param tdelay = {tclk/2}
 .param tfirst = {tdelay + (floor((trst - tdelay)/tclk) + 1)*tclk}
-.param thold0 = {tfirst + 1.5*tclk}
+.param thold0 = {tfirst + 3.5*tclk}
 
 Vsupply vdd 0 pwl(0 0 200n {vdd})
 Vref_src vref_src 0 {vref}

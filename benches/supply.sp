@@ -5,7 +5,8 @@ supply: average supply current over whole frames, fast then slow mode
 * the clock runs at 6 MHz in fast mode and 1.5 MHz after the change to slow mode
 .param fclk = 6e6
 .param frame = 12
-.param trst = 2.3u
+* reset is held while the bias and the reference settle from the supply ramp (about 14 us)
+.param trst = 15u
 .param vin0 = {0.5*vref}
 .param tframe = {frame/fclk}
 .param tslow = {tdelay + (floor((thold0 + 3*tframe - tdelay)/tclk) + 0.5)*tclk + 10n}
@@ -21,7 +22,7 @@ Vclk_slow clk_slow 0 pulse(0 {vdd} {tslow + 2*tclk} 0.3n 0.3n {2*tclk - 0.3n} {4
 Bclk clk_src 0 v = time < {tslow} ? v(clk_fast) : v(clk_slow)
 Vspeed speed_src 0 pwl(0 {vdd} {tslow} {vdd} {tslow + 1n} 0)
 
-.options method=gear klu
+.options method=gear klu bypass=1
 .tran 0.5n {tslow + 4*tclk*(3 + 30) + 0.5u} 0 1n
 .save v(vdd) i(Vsupply) v(xdut.sample) v(speed)
 

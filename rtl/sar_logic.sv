@@ -19,6 +19,8 @@ module sar_logic (
 
     logic       speed_meta, speed_sync;
     logic       fast;
+    logic [1:0] startup;
+    logic       running;
     logic [4:0] cycle;
     logic       valid;
     logic       track_rise, track_fall;
@@ -29,10 +31,13 @@ module sar_logic (
     logic [4:0] cycle_next;
 
     assign last = fast ? LastFast : LastSlow;
-    assign change = speed_sync != fast;
+    assign running = startup == 2'd3;
+    assign change = running && speed_sync != fast;
 
     always_comb begin
-        if (change)
+        if (!running)
+            cycle_next = startup == 2'd2 ? FirstTrack : cycle;
+        else if (change)
             cycle_next = FirstTrack;
         else if (cycle == last)
             cycle_next = '0;
@@ -51,6 +56,15 @@ module sar_logic (
         end
     end
 
+    // after reset the speed pin passes the synchroniser before the first frame, so the
+    // mode it selects is no change and costs no frame
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            startup <= '0;
+        else if (!running)
+            startup <= startup + 2'd1;
+    end
+
     // frame counter and mode
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -59,7 +73,10 @@ module sar_logic (
             valid <= 1'b0;
         end else begin
             cycle <= cycle_next;
-            if (change) begin
+            if (!running) begin
+                fast <= speed_sync;
+                valid <= cycle_next == FirstTrack;
+            end else if (change) begin
                 fast <= speed_sync;
                 valid <= 1'b0;
             end else if (cycle_next == FirstTrack) begin
@@ -76,7 +93,7 @@ module sar_logic (
             done <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (change) begin
+            if (change || !running) begin
                 trial <= '0;
             end else if (cycle_next == '0) begin
                 trial <= 10'b10_0000_0000;
@@ -107,7 +124,7 @@ module sar_logic (
             strobe_en <= 1'b0;
         end else begin
             track_rise <= cycle_next >= FirstTrack;
-            strobe_en <= cycle_next < FirstTrack;
+            strobe_en <= running && !change && cycle_next < FirstTrack;
         end
     end
 

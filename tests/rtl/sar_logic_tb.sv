@@ -40,6 +40,7 @@ module sar_logic_tb;
 
     // sampler and strobe timing of one frame
     int strobes, dones;
+    time release_time;
     task automatic measure_frame(input int cycles);
         time rise_time;
         @(negedge sample);
@@ -121,6 +122,24 @@ module sar_logic_tb;
         end
         check(slow == 1'b0, "slow still raised after the change");
         expect_code(640);
+
+        // reset in slow mode: the pin's mode is taken before the first frame, which then
+        // gives its done without a withheld frame
+        rst_n = 1'b0;
+        speed = 1'b0;
+        half_period = 333.333;
+        level = 333;
+        repeat (3) @(posedge clk);
+        #7 rst_n = 1'b1;
+        release_time = $time;
+        begin
+            @(posedge done);
+            check(slow == 1'b1, "slow not raised after a reset in slow mode");
+            check($time - release_time < (3 + 30 + 2) * 2 * half_period,
+                  $sformatf("first done %0t ns after a reset in slow mode", $time - release_time));
+            @(negedge clk);
+            check(code == 10'd333, $sformatf("code %0d after a reset in slow mode, expected 333", code));
+        end
 
         $display("%0d passed, %0d failed", passes, failures);
         $finish;
