@@ -2,11 +2,11 @@ adc_slow: three DC inputs in slow mode, from power-up and reset
 .include cells/filadder.spice
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=50p
 
-* the logic takes slow mode from the pin before its first frame, which tracks for 13 us
-* while the bias and reference settle
+* the logic takes slow mode from the pin before its first frame; reset and the first
+* track (13 us) together cover the settling of the bias and the reference
 .param fclk = 1.5e6
 .param frame = 30
-.param trst = 3u
+.param trst = 8u
 .param lsb = {vref/1024}
 .param vin0 = {64.3*lsb} vin1 = {576.3*lsb} vin2 = {960.3*lsb}
 .param tframe = {frame/fclk}

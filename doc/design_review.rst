@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it and saw only the
-requirements and the plan. A second reading of the plan added four cases (R13 to R16).
+requirements and the plan. A second reading of the plan added four cases (R13 to R16),
+and design work found one more (R17).
 Each row gives the failing case, its severity, the fix, and the run that covers it. A
 cover marked pending is listed in ``signoff/pending`` with its reason.
 
@@ -33,8 +34,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - Switched ladder units kick the common gate vg by 0.1 to 0.4 V on a full-scale
        step and cost about 370 uA of gate charge at 500 kS/s.
      - likely to miss a row
-     - Static units with a saturated lower unit in each leg; small steering pairs switch.
-     - ``dac_settle`` (``vg_move_mv``), ``supply``
+     - Static units whose drains are saturated; small steering pairs under them switch.
+     - ``dac_settle`` prints ``vg_move_mv`` (2.9 to 3.9 mV over the corners, above the
+       1 mV that the plan aimed at, though the step settles within the row); ``supply``
    * - R4
      - A bus cascode starves at codes 0 and 1023, slews for about 30 ns and loses its
        phase margin at 78 nA.
@@ -59,7 +61,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - A trim range sized on the bit's own weight error misses the carry correction, which
        also holds the scale error of every lower bit.
      - likely to miss a row
-     - Ranges from the spread of the carry correction, computed by ``filadder.mismatch``.
+     - Ranges from the spread of the carry correction (``filadder.mismatch``), doubled
+       after the first ten-sample run clipped bits 9 and 8: ±4, ±2, ±1 and ±0.5 LSB
+       for bits 9 to 6 in steps of 1/16 LSB.
      - ``ladder_dnl``; ``tests/test_trim.py`` (a correction beyond a narrow range)
    * - R8
      - Full scale depends on the reference loop's offset at 0.2 V (1 mV is 0.5 % of
@@ -126,6 +130,18 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
        overdrive, which falls by nearly 20 % at the slow corner, so threshold mismatch
        weighs about 20 % more while the trim is held.
      - likely to miss a row
-     - The units were sized before layout for about 0.46 LSB rms at the bit 9 carry
-       (0.1 % per unit), and the trim ranges recomputed from that.
+     - The units were sized before layout for about 0.47 LSB rms at the bit 9 carry
+       (1.05 % per unit of 2 LSB in a binary array of 512 units), and the trim ranges
+       recomputed from that. The main bits are parallel units, whose ratios do not
+       depend on the overdrive, so only mismatch drifts.
      - ``ladder_dnl`` at the slow and fast corners with the typical trim held
+   * - R17
+     - An M-2M current divider of identical units misdivides by 4 to 12 % in the kit's
+       BSIM4 models, whose channel current does not split into a function of source minus
+       the same function of drain; the bit 9 carry came out 15 to 29 LSB off and moved by
+       several LSB across the corners.
+     - blocks the requirement
+     - The main bits are groups of parallel units sharing gate, source and bulk; the M-2M
+       divider is kept for the trim pool and sub-ladders, whose ratio only scales the trim
+       step. This departs from the specification's M-2M DAC and is listed as pending.
+     - ``make division``; ``ladder_dnl``

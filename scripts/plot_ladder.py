@@ -1,6 +1,6 @@
 """Plot DNL and INL of a ladder_dnl run folder, before and after trim.
 
-Usage: python3 scripts/plot_ladder.py RUN_FOLDER OUTPUT.png
+Usage: python3 -m scripts.plot_ladder RUN_FOLDER OUTPUT.png (from the project root)
 RUN_FOLDER is one sample's folder of the ladder_dnl bench, which holds corner.log.
 """
 

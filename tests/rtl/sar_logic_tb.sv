@@ -12,6 +12,8 @@ module sar_logic_tb;
     int         level = 300;
     int         failures = 0;
     int         passes = 0;
+    int         strobes, dones;
+    time        release_time;
     real        half_period = 83.333;
 
     sar_logic dut (.*);
@@ -38,9 +40,17 @@ module sar_logic_tb;
         check(code == 10'(value), $sformatf("code %0d, expected %0d", code, value));
     endtask
 
+    // a speed change withholds done for the frame it abandons and one whole frame
+    task automatic expect_no_done(input int cycles, input string mode);
+        dones = 0;
+        repeat (cycles) begin
+            @(posedge clk);
+            if (done) dones++;
+        end
+        check(dones == 0, $sformatf("%0d done pulses in the frame after a change to %s", dones, mode));
+    endtask
+
     // sampler and strobe timing of one frame
-    int strobes, dones;
-    time release_time;
     task automatic measure_frame(input int cycles);
         time rise_time;
         @(negedge sample);
@@ -93,14 +103,7 @@ module sar_logic_tb;
         repeat (3) @(posedge clk);
         speed = 1'b0;
         level = 77;
-        dones = 0;
-        begin
-            repeat (30 + 3) begin
-                @(posedge clk);
-                if (done) dones++;
-            end
-            check(dones == 0, $sformatf("%0d done pulses in the frame after a change to slow", dones));
-        end
+        expect_no_done(30 + 3, "slow");
         check(slow == 1'b1, "slow not raised after the change");
         half_period = 333.333;
         measure_frame(30);
@@ -112,14 +115,7 @@ module sar_logic_tb;
         repeat (5) @(posedge clk);
         speed = 1'b1;
         half_period = 83.333;
-        dones = 0;
-        begin
-            repeat (12 + 3) begin
-                @(posedge clk);
-                if (done) dones++;
-            end
-            check(dones == 0, $sformatf("%0d done pulses in the frame after a change to fast", dones));
-        end
+        expect_no_done(12 + 3, "fast");
         check(slow == 1'b0, "slow still raised after the change");
         expect_code(640);
 

@@ -1,0 +1,65 @@
+# filadder datasheet
+
+filadder is a 10-bit successive-approximation ADC on SKY130 with two speeds. The input is
+sampled by a bootstrapped NMOS switch onto a 1 pF MIM capacitor, and the DAC steers the
+currents of a current divider of static NMOS units into two buses whose regulated
+cascodes drive load resistors. Small M-2M trim sub-ladders adjust bits 9 to 6. Every
+figure below names the run that made it; all come from schematic netlists with junction
+areas and estimated wire loads, since nothing is drawn yet.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | °C |
+| Reference vref | | 1.2 | | V |
+| Bias current into ibias | | 10 | | uA |
+| Input vin, through 1 kOhm | 0 | | 1.2 | V |
+| Clock, fast mode | | 6 | | MHz |
+| Clock, slow mode | | 1.5 | | MHz |
+
+## Conversion
+
+A frame is 12 clock cycles in fast mode and 30 in slow mode. The sampler holds at the
+falling edge of the last cycle, the MSB trial follows at the rising edge of cycle 0, and
+the comparator is strobed at the falling edge of cycles 0 to 9. The code is updated and
+done is high for cycle 10, after which the DAC returns to code 0 and the sampler tracks
+for 1.5 cycles (fast) or 19.5 cycles (slow).
+
+After reset the logic takes the speed pin through its two-flop synchroniser, starts with
+a track phase, and gives no done in the frame that reset ends. A change of the speed pin
+later abandons the frame in progress, applies the new bias at once and withholds done for
+one whole frame. The bias and the reference need about 14 us to settle after the supply
+comes up, so reset is held that long in the testbenches.
+
+| Pin | Function |
+|---|---|
+| rst_n | asynchronous reset, active low; the sampler holds with the bootstrap capacitor charging |
+| speed | 1 for fast mode, 0 for slow mode, synchronised |
+| t9_0..t9_6, t8_0..t8_5, t7_0..t7_4, t6_0..t6_3 | trim codes, static; code 2^(n-1) is the middle of each range |
+| code0..code9 | result |
+| done | high for one clock cycle with each new code |
+
+## Trim
+
+Each trimmed bit has a sub-ladder of binary branches fed from a pool branch at the
+ladder's bottom node, which takes about 1/129 of the reference current. A branch follows
+its bit when its trim bit is 1 and the bit's complement when it is 0, so the trim moves
+the bit's weight symmetrically about nominal in steps of about 1/16 LSB. The ranges are
+±4, ±2, ±1 and ±0.5 LSB for bits 9 to 6. The trim is found at the typical corner for each
+part from the major-carry steps of the ladder (filadder/trim.py) and held at every
+corner. The load resistors are 129/128 of three times the reference resistor, which
+restores the gain that the pool takes.
+
+## Results
+
+DATASHEET_RESULTS
+
+## Ladder linearity
+
+![DNL and INL of the ladder before and after trim, tt, the worst of ten mismatch samples](ladder_dnl_tt_sample_4.png)
+
+The plot is made by `python3 -m scripts.plot_ladder` from the folder of sample 4 of the
+ladder_dnl bench at tt, the worst of the ten samples there. Its largest DNL after trim
+sits at the carries of bit 5, which is not trimmed.
