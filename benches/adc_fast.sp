@@ -2,6 +2,9 @@ adc_fast: eight DC inputs in fast mode, from power-up and reset
 .include cells/filadder.spice
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=50p
 
+* reset_margin_ns is the time from the reset switches' gate crossing at the hold to the
+* first MSB step of the steering gates, in the first converted frame
+
 * three of the eight sit 3.3 LSB from the trial levels of bits 9 and 8 (508.7, 259.3,
 * 764.7), on the side where a slow DAC or preamplifier decides wrongly
 .param fclk = 6e6
@@ -28,7 +31,7 @@ Vin vin_src 0 pwl(0 {vin0}
 
 .options method=gear klu bypass=1
 .tran 0.2n {thold0 + 8*tframe + 0.3u} 0 1n
-.save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.save v(clk) v(xdut.xsh.reset_n) v(xdut.gp9) v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
 .control
 set num_threads=1
@@ -53,6 +56,21 @@ while n < 8
   if tdone < 0
     echo "adc_fast: no done pulse for input $&n"
     quit 1
+  end
+  if n = 0
+    meas tran tedge1 when v(clk)=$&threshold rise=20
+    meas tran tedge2 when v(clk)=$&threshold rise=21
+    let tsearch = tdone - 12*(tedge2 - tedge1)
+    let treset = -1
+    let tmsb = -1
+    meas tran treset when v(xdut.xsh.reset_n)=$&threshold rise=1 td=$&tsearch
+    meas tran tmsb when v(xdut.gp9)=$&threshold rise=1 td=$&tsearch
+    if treset < 0 | tmsb < treset
+      echo "adc_fast: no reset opening before the first MSB trial"
+      quit 1
+    end
+    let margin = (tmsb - treset)*1e9
+    echo "reset_margin_ns = $&margin"
   end
   let tread = tdone + 40n
   let code = 0
