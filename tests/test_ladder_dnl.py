@@ -52,7 +52,7 @@ def test_trim_branch_follows_its_bit_or_the_complement():
 def test_every_ladder_gate_has_a_level():
     levels = ladder_dnl.settings_of(0, {})
     assert sorted(levels) == sorted(ladder_dnl.gate_names())
-    assert len(levels) == 2 * (10 + 6 + 5 + 4 + 3)
+    assert len(levels) == 2 * (10 + 7 + 6 + 5 + 4)
 
 
 def unit_current(tmp_path, header_text, label):
