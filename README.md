@@ -25,7 +25,33 @@ d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from schematic netlists (with junction areas and estimated wire
+loads) in the sign-off run of `make check` at commit 2f7715f, the commit that CI ran;
+nothing is drawn or extracted yet, and the real-number model is not built. The ladder
+figures cover ten fixed-seed mismatch samples at each corner, with the trim found at tt
+for each sample and held.
+
+| Row | Limit | Result | Corner | Bench |
+|---|---|---|---|---|
+| Eight DC inputs, fast mode, worst \|code - ideal\| | at most 2 LSB at tt | 1 LSB | tt | adc_fast |
+| The same eight inputs at every corner | at most 3 LSB | 3 LSB | slow and fast | adc_fast |
+| Three DC inputs, slow mode, every corner | at most 3 LSB | 2 LSB | slow and fast | adc_slow |
+| Ladder DNL after trim, worst sample | at most 0.5 LSB | 0.31 / 0.41 / 0.25 LSB | tt / slow / fast | ladder_dnl |
+| Ladder DNL before trim (mid code), worst sample | none | 0.90 LSB | slow | ladder_dnl |
+| Full-scale settling to 0.5 LSB, fast mode | at most 100 ns at slow | 65.3 ns | slow | dac_settle |
+| Reference buffer phase margin, fast mode | at least 55° | 78.5° | fast | loops |
+| Reference buffer phase margin, slow mode | at least 55° | 69.4° | fast | loops |
+| Smallest phase margin of the other loops | at least 55° | 65.5° | fast | loops |
+| Supply current, fast mode (logic estimated at 10 uA) | at most 480 uA at tt | 306 uA | tt | supply |
+| Supply current, slow mode (logic estimated at 2.5 uA) | at most 190 uA at tt | 211 uA, missed | tt | supply |
+| Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 120 uV rms | fast | comparator_noise |
+| Model SNDR, model agreement, model INL | 56 dB, 1 LSB, 0.5 LSB | not built | | |
+| Logic bench, reset test, flow | | not built | | |
+
+The open items, each with its reason, are in `signoff/pending`, which `signoff run`
+prints; among them are the slow-mode supply current and the departure of the main DAC
+from an M-2M ladder (doc/design_review.rst, R17). CPU time of every bench is in
+doc/run_times.md.
 
 ## Use
 

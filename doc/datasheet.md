@@ -54,7 +54,28 @@ restores the gain that the pool takes.
 
 ## Results
 
-DATASHEET_RESULTS
+Figures are from the sign-off run of `make check` at commit 2f7715f, schematic view.
+
+| Parameter | Condition | Result | Limit |
+|---|---|---|---|
+| Resolution | | 10 bits | |
+| Conversion rate | fast / slow mode | 500 / 50 kS/s | |
+| DC error, eight inputs | fast mode, tt | 1 LSB | 2 LSB |
+| DC error, eight inputs | fast mode, slow and fast corners | 3 LSB | 3 LSB |
+| DC error, three inputs | slow mode, every corner | 2 LSB | 3 LSB |
+| Ladder DNL after trim | ten samples, worst corner (slow) | 0.41 LSB | 0.5 LSB |
+| DAC settling, full-scale step | slow corner, fast mode | 65.3 ns | 100 ns |
+| vg excursion on a full-scale step | slow corner | 3.1 mV | |
+| Reference buffer phase margin | fast / slow mode, worst corner | 78.5° / 69.4° | 55° |
+| Other loops, phase margin | worst corner | 65.5° | 55° |
+| Supply current | fast mode, tt | 306 uA | 480 uA |
+| Supply current | slow mode, tt | 211 uA (missed) | 190 uA |
+| Comparator input noise, .noise estimate | worst corner | 120 uV rms | 300 uV rms (stretch) |
+| Wake-up from supply ramp | tt, from a start-up run of the bias and refbuf outside sign-off (s within 1 mV) | 12 to 14 us | |
+
+The supply currents include 10 uA (fast) and 2.5 uA (slow) estimated for the logic,
+which runs in d_cosim and draws nothing in the transient. The wake-up time is not a row
+of the specification, and the testbenches hold reset for 15 us to cover it.
 
 ## Ladder linearity
 
