@@ -26,7 +26,7 @@ d_cosim and Verilator.
 ## Results
 
 Every figure comes from schematic netlists (with junction areas and estimated wire
-loads) in the sign-off run of `make check` at commit 2f7715f, the commit that CI ran;
+loads) in the sign-off run of `make check` at commit 2f7715f, in a clean clone as CI runs it;
 nothing is drawn or extracted yet, and the real-number model is not built. The ladder
 figures cover ten fixed-seed mismatch samples at each corner, with the trim found at tt
 for each sample and held.
