@@ -19,7 +19,8 @@ from filadder.spice_output import SpiceOutputError, read_figures
 
 BITS = 10
 TRIM_BITS = {9: 7, 8: 6, 7: 5, 6: 4}
-TYPICAL = {"temp": 27.0, "vdd": 1.8}
+TYPICAL_TEMP = 27
+TYPICAL_VDD = 1.8
 END = "ladder_dc_done"
 
 HEADER_SWAPS = [
@@ -30,8 +31,8 @@ HEADER_SWAPS = [
     (r"corners/\w+/specialized_cells\.spice", "corners/tt/specialized_cells.spice"),
     (r"rescap/res_\w+?__cap_\w+?__lin\.spice", "rescap/res_typical__cap_typical__lin.spice"),
     (r"rescap/res_\w+?__cap_\w+?(?<!__lin)\.spice", "rescap/res_typical__cap_typical.spice"),
-    (r"^\.temp\s+\S+", ".temp 27"),
-    (r"^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.8"),
+    (r"^\.temp\s+\S+", f".temp {TYPICAL_TEMP}"),
+    (r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={TYPICAL_VDD}"),
 ]
 
 
@@ -154,7 +155,7 @@ def mid_codes():
 
 def find_trim(folder, header_text, netlist_path):
     """Trim codes from the major-carry steps of the typical DC runs."""
-    figures = simulate(folder, "typical", typical_header(header_text), netlist_path, TYPICAL["vdd"],
+    figures = simulate(folder, "typical", typical_header(header_text), netlist_path, TYPICAL_VDD,
                        weight_runs("base", {}) + branch_runs())
     _, weights = weights_from(figures, "base")
     return trim.pick_codes(weights, branch_gains(figures))

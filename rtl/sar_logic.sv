@@ -124,7 +124,7 @@ module sar_logic (
             strobe_en <= 1'b0;
         end else begin
             track_rise <= cycle_next >= FirstTrack;
-            strobe_en <= running && !change && cycle_next < FirstTrack;
+            strobe_en <= running && cycle_next < FirstTrack;
         end
     end
 
