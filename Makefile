@@ -49,11 +49,15 @@ check: test signoff
 clean:
 	rm -rf build
 
-# the M-2M divider of identical units at the three corners, against binary ratios
+# a ten-section M-2M divider of identical units at the three corners, saturated and triode
 division:
 	mkdir -p build/division
-	for corner in tt slow fast; do \
-		sed 's/MC_MM_SWITCH=1/MC_MM_SWITCH=0/' tests/fixtures/signoff_header_$${corner}_sample_1.spice > build/division/header.spice; \
-		echo "corner $$corner"; \
-		ngspice -b tests/cases/m2m_division.sp 2>&1 | grep ' = '; \
-	done | tee build/division/division.log
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/division/.spiceinit
+	cd build/division && for corner in tt slow fast; do \
+		sed 's/MC_MM_SWITCH=1/MC_MM_SWITCH=0/' ../../tests/fixtures/signoff_header_$${corner}_sample_1.spice > header.spice; \
+		ngspice -b ../../tests/cases/m2m_division.sp 2>&1 | grep '^ratio_' > saturated.txt; \
+		ngspice -b ../../tests/cases/m2m_division_triode.sp 2>&1 | grep '^ratio_' > triode.txt; \
+		test $$(wc -l < saturated.txt) -eq 10 && test $$(wc -l < triode.txt) -eq 10 || exit 1; \
+		echo "$$corner: leg current over its binary share, saturated 48/2 nfet_01v8 | triode 8/4 nfet_01v8_lvt"; \
+		paste saturated.txt triode.txt | awk '{printf "  bit %s  %9.5f  %9.5f\n", substr($$1, 7), $$3, $$6}'; \
+	done | tee division.log

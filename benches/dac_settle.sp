@@ -45,21 +45,23 @@ Rd8 dsrc8 d8 100
 Vd9 dsrc9 0 pwl(0 0 {tup} 0 {tup + 0.3n} {vdd} {tdown} {vdd} {tdown + 0.3n} 0)
 Rd9 dsrc9 d9 100
 
-* trim at mid range
+* trim and balance codes of the ladder without mismatch at tt
 Vt9_0 t9_0 0 0
 Vt9_1 t9_1 0 0
 Vt9_2 t9_2 0 0
 Vt9_3 t9_3 0 0
 Vt9_4 t9_4 0 0
-Vt9_5 t9_5 0 0
-Vt9_6 t9_6 0 {vdd}
-Vt8_0 t8_0 0 0
-Vt8_1 t8_1 0 0
-Vt8_2 t8_2 0 0
+Vt9_5 t9_5 0 {vdd}
+Vt9_6 t9_6 0 0
+Vt9_7 t9_7 0 {vdd}
+Vt8_0 t8_0 0 {vdd}
+Vt8_1 t8_1 0 {vdd}
+Vt8_2 t8_2 0 {vdd}
 Vt8_3 t8_3 0 0
 Vt8_4 t8_4 0 0
-Vt8_5 t8_5 0 {vdd}
-Vt7_0 t7_0 0 0
+Vt8_5 t8_5 0 0
+Vt8_6 t8_6 0 {vdd}
+Vt7_0 t7_0 0 {vdd}
 Vt7_1 t7_1 0 0
 Vt7_2 t7_2 0 0
 Vt7_3 t7_3 0 0
@@ -68,31 +70,41 @@ Vt6_0 t6_0 0 0
 Vt6_1 t6_1 0 0
 Vt6_2 t6_2 0 0
 Vt6_3 t6_3 0 {vdd}
+Vbal0 bal0 0 0
+Vbal1 bal1 0 0
+Vbal2 bal2 0 0
+Vbal3 bal3 0 0
+Vbal4 bal4 0 0
+Vbal5 bal5 0 0
+Vbal6 bal6 0 {vdd}
+Vrst rst_n 0 {vdd}
 
 * input at mid scale
 Vin vin_src 0 {vref/2}
 Rin vin_src vin 1k
 
-Xbias ibias slow vg vbus vcm ib_cmp ib_ref ib_out vdd 0 bias
-Xref vref bottom s ib_ref vdd 0 refbuf
-Xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t9_6 t8_0 t8_1 t8_2 t8_3
-+ t8_4 t8_5 t7_0 t7_1 t7_2 t7_3 t7_4 t6_0 t6_1 t6_2 t6_3 gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3
-+ gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2
-+ tp9_3 tn9_3 tp9_4 tn9_4 tp9_5 tn9_5 tp9_6 tn9_6 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2
-+ tp8_3 tn8_3 tp8_4 tn8_4 tp8_5 tn8_5 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3
-+ tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 vdd 0 dac_driver
-Xladder bottom busp busn vg gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7
+Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vdd 0 bias
+Xref vref bottom s rst_n ib_ref vdd 0 refbuf
+Xdrv d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t9_6 t9_7 t8_0 t8_1 t8_2
++ t8_3 t8_4 t8_5 t8_6 t7_0 t7_1 t7_2 t7_3 t7_4 t6_0 t6_1 t6_2 t6_3 gp0 gn0 gp1 gn1 gp2 gn2
++ gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2
++ tn9_2 tp9_3 tn9_3 tp9_4 tn9_4 tp9_5 tn9_5 tp9_6 tn9_6 tp9_7 tn9_7 tp8_0 tn8_0 tp8_1
++ tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp8_5 tn8_5 tp8_6 tn8_6 tp7_0 tn7_0 tp7_1
++ tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3
++ tn6_3 vdd 0 dac_driver
+Xladder bottom busp busn vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7
 + gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2 tn9_2 tp9_3 tn9_3 tp9_4 tn9_4 tp9_5
-+ tn9_5 tp9_6 tn9_6 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4 tn8_4 tp8_5
-+ tn8_5 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1
-+ tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 0 m2m_ladder
-Xout busp busn dacp dacn vbus ib_out vdd 0 dac_output
++ tn9_5 tp9_6 tn9_6 tp9_7 tn9_7 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4
++ tn8_4 tp8_5 tn8_5 tp8_6 tn8_6 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4
++ tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 0 m2m_ladder
+Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_out vdd 0
++ dac_output
 Xsh vin vcm dacp dacn xp xn sample vdd 0 sample_hold
 Xcmp xn xp clk strobe_en out ib_cmp vdd 0 comparator
 
 .options method=gear
 .tran 0.1n {tend}
-.save v(xp) v(xn) v(vg) v(s)
+.save v(xp) v(xn) v(s) v(busp) v(busn)
 
 .control
 set num_threads=1
@@ -128,9 +140,6 @@ end
 * reference disturbance
 let tbase_from = thold - 100n
 let tbase_to = thold - 1n
-meas tran vg_base avg v(vg) from=$&tbase_from to=$&tbase_to
-let vg_window = time ge (thold - 1n)
-let vg_move_mv = 1e3*vecmax(vg_window * abs(v(vg) - vg_base))
 meas tran s_base avg v(s) from=$&tbase_from to=$&tbase_to
 meas tran s_trial find v(s) at=$&tup
 let hold_step_mv = 1e3*(s_trial - s_base)
@@ -140,7 +149,6 @@ echo "half_lsb_mv = $&half_lsb_mv"
 echo "up_ns = $&up_ns"
 echo "down_ns = $&down_ns"
 echo "settle_ns = $&settle_ns"
-echo "vg_move_mv = $&vg_move_mv"
 echo "hold_step_mv = $&hold_step_mv"
 .endc
 .end

@@ -1,9 +1,11 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from filadder import ladder_dnl
+from filadder.spice_output import SpiceOutputError
 
 FIXTURES = Path(__file__).parent / "fixtures"
 
@@ -52,7 +54,7 @@ def test_trim_branch_follows_its_bit_or_the_complement():
 def test_every_ladder_gate_has_a_level():
     levels = ladder_dnl.settings_of(0, {})
     assert sorted(levels) == sorted(ladder_dnl.gate_names())
-    assert len(levels) == 2 * (10 + 7 + 6 + 5 + 4)
+    assert len(levels) == 2 * (10 + 8 + 7 + 5 + 4)
 
 
 def unit_current(tmp_path, header_text, label):
@@ -85,3 +87,95 @@ def test_typical_deck_gives_the_figure_of_signoffs_typical_header(tmp_path):
     slow = unit_current(tmp_path, header("slow"), "slow")
     assert from_slow == pytest.approx(typical, rel=1e-9)
     assert abs(slow / typical - 1) > 0.05
+
+
+def sweep_file(path, levels, imbalance=None, header="v-sweep           level             imbalance"):
+    imbalance = np.zeros(len(levels)) if imbalance is None else imbalance
+    rows = [header] + [f" {code:.10e} {level:.10e} {error:.10e}"
+                       for code, (level, error) in enumerate(zip(levels, imbalance))]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_sweep_is_read_in_code_order(tmp_path):
+    levels = 1e-3 * np.arange(1024) - 0.5
+    imbalance = np.linspace(-2e-5, 3e-5, 1024)
+    read_levels, read_imbalance = ladder_dnl.read_sweep(sweep_file(tmp_path / "a.data", levels, imbalance))
+    assert read_levels == pytest.approx(levels)
+    assert read_imbalance[-1] == pytest.approx(3e-5)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    path = sweep_file(tmp_path / "a.data", np.arange(1024.0))
+    path.write_text("\n".join(path.read_text().splitlines()[:700]))
+    with pytest.raises(SpiceOutputError, match="699 codes"):
+        ladder_dnl.read_sweep(path)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = sweep_file(tmp_path / "a.data", np.arange(1024.0))
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(SpiceOutputError, match="garbled"):
+        ladder_dnl.read_sweep(path)
+
+
+def test_sweep_without_its_header_or_file_fails(tmp_path):
+    with pytest.raises(SpiceOutputError, match="header"):
+        ladder_dnl.read_sweep(sweep_file(tmp_path / "a.data", np.arange(1024.0), header="x y"))
+    with pytest.raises(SpiceOutputError, match="not written"):
+        ladder_dnl.read_sweep(tmp_path / "missing.data")
+
+
+def test_levels_with_known_dnl_and_inl():
+    steps = np.full(1023, 1.0)
+    steps[511] = 1.4
+    steps[100] = 0.8
+    levels = np.concatenate([[0.0], np.cumsum(steps)]) * 1.17e-3
+    figures = ladder_dnl.figures_of(levels)
+    lsb = (1023 + 0.2) / 1023
+    assert figures["lsb"] == pytest.approx(lsb * 1.17e-3)
+    assert figures["dnl_max"] == pytest.approx(1.4 / lsb - 1)
+    inl = np.concatenate([[0.0], np.cumsum(steps)]) / lsb - np.arange(1024)
+    assert figures["inl_max"] == pytest.approx(np.abs(inl).max())
+    assert figures["inl_rms"] == pytest.approx(np.sqrt(np.mean(inl ** 2)))
+
+
+@pytest.mark.parametrize("offset", [3.1e-4, -5.2e-4])
+def test_balance_code_cancels_the_imbalance(offset):
+    step = 15.6e-6
+    at_mid = [offset + 1e-6, offset, offset - 1e-6]
+    at_zero = [value - 64 * step for value in at_mid]
+    code, clipped, measured_step = ladder_dnl.pick_balance(at_mid, at_zero)
+    assert measured_step == pytest.approx(step)
+    assert code == round(64 - offset / step)
+    assert not clipped
+
+
+@pytest.mark.parametrize("offset", [1.2e-3, -1.3e-3])
+def test_balance_beyond_its_range_is_flagged(offset):
+    step = 15.6e-6
+    code, clipped, _ = ladder_dnl.pick_balance([offset], [offset - 64 * step])
+    assert clipped
+    assert code == (0 if offset > 0 else 127)
+
+
+def test_balance_trim_that_does_nothing_fails():
+    with pytest.raises(ValueError, match="does not move"):
+        ladder_dnl.pick_balance([1e-4], [1e-4])
+
+
+def test_carry_weight_is_the_measured_carry_step():
+    figures = {"base_zero": 0.0}
+    weights = 2.0 ** np.arange(10)
+    for bit in range(10):
+        figures[f"base_bit{bit}"] = weights[bit]
+    # the levels below each carry sit 0.3 LSB under the sum of the lower weights
+    for bit in ladder_dnl.TRIM_BITS:
+        figures[f"base_below{bit}"] = weights[:bit].sum() - 0.3
+    result = ladder_dnl.carry_weights(figures, "base")
+    assert result[:6] == pytest.approx(weights[:6])
+    for bit in ladder_dnl.TRIM_BITS:
+        step = result[bit] - result[:bit].sum()
+        assert step == pytest.approx(weights[bit] - weights[:bit].sum() + 0.3)

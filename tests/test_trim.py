@@ -82,3 +82,14 @@ def test_bad_inputs_fail():
         trim.pick_codes(weights, {9: [0.0, 0.1]})
     with pytest.raises(ValueError):
         trim.pick_codes(weights, {0: [0.1]})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bit9_correction_beyond_the_first_cut_range_is_reached(sign):
+    from filadder.ladder_dnl import TRIM_BITS
+    errors = np.zeros(10)
+    errors[9] = sign * 6.2
+    weights, gains = trimmed_ladder(errors, bits=TRIM_BITS)
+    result = trim.pick_codes(weights, gains)
+    assert not result["clipped"][9]
+    assert abs(result["residual_lsb"][9]) <= 1 / 32 + 1e-9

@@ -1,7 +1,7 @@
 m2m_division: a ten-section M-2M current divider of identical units, leg currents against binary
 * Every leg's upper unit drains into a bus held at 0.75 V; 80 uA leaves through the bottom node.
 * In an ideal divider every printed ratio is 1.
-.include build/division/header.spice
+.include header.spice
 .param vg = 1.0
 
 .subckt unit d g s
