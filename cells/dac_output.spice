@@ -1,55 +1,129 @@
-* bias from ib
-.subckt bus_bias ib nb vdd vss
-* lvt keeps ib near vdd - 0.76 v at the slow corner
-XMterm ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 4 ua
-XMcopy nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* near weak inversion, so the amplifier tail needs only 0.1 v
-XMdiode nb nb vss vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* wire, estimate
+* mode-scaled bias rails
+.subckt out_bias ib slow pb nb vdd vss
+* ib sinks 2.5 ua, lvt keeps it 0.7 v under vdd at the slow corner
+XMterm ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Cwib ib vss 20f
+
+* nb carries 1 ua in fast mode, three of its four units are cut in slow mode
+XMn0 nb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn1 nu1 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSn1 nb slow nu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2 nu2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSn2 nb slow nu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn3 nu3 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSn3 nb slow nu3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cwnb nb vss 20f
+
+* pb follows nb, so every pmos source scales with the mode
+XMpfeed pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwpb pb vss 20f
 .ends
 
-* regulator amplifier
-.subckt bus_amp bus vbus gate nb vdd vss
-* 16 ua, tail sits near 0.15 v at the slow corner
-XMtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=4 ad=20.88 as=31.32 pd=145.16 ps=217.74
-* lvt pair for inputs at 0.75 v
-XMref mirror vbus tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMsense gate bus tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* small, so the mirror pole stays far above 30 mhz
-XMload mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMout gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt bus_amp bus ref gate pb vdd vss
+* 4 ua tail
+XMtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* dominant pole, about 0.45 pf
-XCcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* wire, estimate
+* lvt pair, weak inversion
+XMsense dsense bus tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMref dref ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* diode loads, mirrored threefold to the output for slew
+XMdsense dsense dsense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdref dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcross pmirror dsense vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpull gate dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpush gate pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* dominant pole, with the cascode's gate capacitance
+XCgate gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cwgate gate vss 5f
 .ends
 
-* cascode, load and standing sink
-.subckt bus_cascode bus gate drain nb vdd vss
-* wide lvt, the gate stays near 1.46 v at 92 ua in the slow corner
-XMcas drain gate bus vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=31.16 ps=46.74
-* 12 ua standing current, 4 ua left only 37 degrees at code 0
-XMsink bus nb vss vss sky130_fd_pr__nfet_01v8 w=108 l=4 nf=3 ad=20.88 as=20.88 pd=145.16 ps=145.16
-* r_l = 3 r_ref / (1 - f) with f = 1/129, the trim pool's share of i_ref at tt
-* each third is r_ref's strip lengthened to 2.5 kohm x 129/128, the fixed head resistance included
-XRload1 vdd load1 vss sky130_fd_pr__res_high_po w=2.85 l=20.83
-XRload2 load1 load2 vss sky130_fd_pr__res_high_po w=2.85 l=20.83
-XRload3 load2 drain vss sky130_fd_pr__res_high_po w=2.85 l=20.83
-* wire, estimate
-Cwdrain drain vss 10f
+.subckt balance_amp busp busn corr bal0 bal1 bal2 bal3 bal4 bal5 bal6 pb vdd vss
+* 2 ua tail
+XMtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* large lvt pair in weak inversion, its offset is mostly threshold mismatch
+XMn diode busn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp corr busp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmirror corr diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* integrating pole, about 1 mhz of loop bandwidth in fast mode
+XCcorr corr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+Cwcorr corr vss 10f
+
+* trim reference, 1/60 of pb, about 17 uv a step
+XMtref tref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtdiode tref tref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=128 ad=9.28 as=9.425 pd=101.1 ps=102.7
+Cwtref tref vss 5f
+
+* binary trim sinks on fingers of the diode's unit, each steered to the diode or the output
+* the fixed unit on the output puts the balance point at code 64
+XMtrim0 tr0 tref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSa0 diode bal0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb0 corr baln0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp0 baln0 bal0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn0 baln0 bal0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim1 tr1 tref vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XSa1 diode bal1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb1 corr baln1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp1 baln1 bal1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn1 baln1 bal1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim2 tr2 tref vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
+XSa2 diode bal2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb2 corr baln2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp2 baln2 bal2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn2 baln2 bal2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim3 tr3 tref vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
+XSa3 diode bal3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb3 corr baln3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp3 baln3 bal3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn3 baln3 bal3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim4 tr4 tref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
+XSa4 diode bal4 tr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb4 corr baln4 tr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp4 baln4 bal4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn4 baln4 bal4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim5 tr5 tref vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=4 nf=32 ad=2.32 as=2.465 pd=25.28 ps=26.86
+XSa5 diode bal5 tr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb5 corr baln5 tr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp5 baln5 bal5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn5 baln5 bal5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim6 tr6 tref vss vss sky130_fd_pr__nfet_01v8 w=32.0 l=4 nf=64 ad=4.64 as=4.785 pd=50.56 ps=52.14
+XSa6 diode bal6 tr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb6 corr baln6 tr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIp6 baln6 bal6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIn6 baln6 bal6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtfix corr tref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
-.subckt dac_output busp busn dacp dacn vbus ib vdd vss
-Xbias ib nb vdd vss bus_bias
+.subckt bus_cascode bus gate drain nb vdd vss
+* wide lvt, the gate stays near 1.3 v at 82 ua in the slow corner
+XMcas drain gate bus vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+* 2 ua standing current in fast mode, 0.5 ua in slow mode
+XMsink bus nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* r_l = 3 r_ref / (1 - p), p = 1/64.92 the trim pool's share at tt
+* each third is r_ref's strip lengthened to 2.5 kohm x 64.92/63.92, the head resistance included
+XRload1 vdd load1 vss sky130_fd_pr__res_high_po w=2.85 l=21.00
+XRload2 load1 load2 vss sky130_fd_pr__res_high_po w=2.85 l=21.00
+XRload3 load2 drain vss sky130_fd_pr__res_high_po w=2.85 l=21.00
+Cwdrain drain vss 10f
+Cwbus bus vss 20f
+.ends
 
-* busp drives dacn
-Xampp busp vbus gatep nb vdd vss bus_amp
-Xcasp busp gatep dacn nb vdd vss bus_cascode
+.subckt dac_output busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib vdd vss
+Xbias ib slow pb nb vdd vss out_bias
 
-* busn drives dacp
-Xampn busn vbus gaten nb vdd vss bus_amp
+* busn held at vbus, drives dacp
+Xampn busn vbus gaten pb vdd vss bus_amp
 Xcasn busn gaten dacp nb vdd vss bus_cascode
+
+* busp held at busn through the balance amplifier, drives dacn
+Xbalance busp busn corr bal0 bal1 bal2 bal3 bal4 bal5 bal6 pb vdd vss balance_amp
+Xampp busp corr gatep pb vdd vss bus_amp
+Xcasp busp gatep dacn nb vdd vss bus_cascode
 .ends

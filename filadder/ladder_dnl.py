@@ -151,7 +151,7 @@ class Fixture:
         drive = ([f"d{bit}" for bit in range(BITS)] + trim_pins())
         lines = [f"Vsupply vdd 0 {vdd}", "Vref vref 0 {vref}", "Ibias vdd ibias 10u",
                  "Vslow slow 0 0", "Vrst rst_n 0 {vdd}",
-                 "Xdriver " + " ".join(drive) + " " + " ".join(gate_names()) + " vdd 0 dac_driver",
+                 "Xdriver vdd 0 " + " ".join(drive) + " " + " ".join(gate_names()) + " dac_driver",
                  "Xladder bottom busp busn vdd " + " ".join(gate_names()) + " 0 m2m_ladder",
                  "Xout busp busn dacp dacn vbus " + " ".join(balance_pins()) + " slow ib_out vdd 0 dac_output",
                  "Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vdd 0 bias",

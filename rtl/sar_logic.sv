@@ -16,6 +16,8 @@ module sar_logic (
     localparam logic [4:0] FirstTrack = 5'd10;
     localparam logic [4:0] LastFast = 5'd11;
     localparam logic [4:0] LastSlow = 5'd29;
+    // the reference buffer settles for about 13 us after its bias steps up fourfold
+    localparam logic [2:0] FastSettleFrames = 3'd6;
 
     logic       speed_meta, speed_sync;
     logic       fast;
@@ -23,6 +25,7 @@ module sar_logic (
     logic       running;
     logic [4:0] cycle;
     logic       valid;
+    logic [2:0] settling;
     logic       track_rise, track_fall;
     logic [9:0] trial;
 
@@ -71,6 +74,7 @@ module sar_logic (
             fast <= 1'b1;
             cycle <= FirstTrack - 5'd1;
             valid <= 1'b0;
+            settling <= '0;
         end else begin
             cycle <= cycle_next;
             if (!running) begin
@@ -79,8 +83,11 @@ module sar_logic (
             end else if (change) begin
                 fast <= speed_sync;
                 valid <= 1'b0;
+                settling <= speed_sync ? FastSettleFrames : '0;
             end else if (cycle_next == FirstTrack) begin
-                valid <= 1'b1;
+                valid <= settling == '0;
+                if (settling != '0)
+                    settling <= settling - 3'd1;
             end
         end
     end

@@ -40,7 +40,8 @@ module sar_logic_tb;
         check(code == 10'(value), $sformatf("code %0d, expected %0d", code, value));
     endtask
 
-    // a speed change withholds done for the frame it abandons and one whole frame
+    // a change to slow mode withholds done for the frame it abandons and one whole frame, a
+    // change to fast mode for seven whole frames while the reference settles
     task automatic expect_no_done(input int cycles, input string mode);
         dones = 0;
         repeat (cycles) begin
@@ -115,7 +116,7 @@ module sar_logic_tb;
         repeat (5) @(posedge clk);
         speed = 1'b1;
         half_period = 83.333;
-        expect_no_done(12 + 3, "fast");
+        expect_no_done(7 * 12 + 3, "fast");
         check(slow == 1'b0, "slow still raised after the change");
         expect_code(640);
 

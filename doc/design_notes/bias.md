@@ -40,3 +40,31 @@ vbus was first a mirrored 2.5 uA into a res_high_po resistor. It ranged over 0.6
 The PMOS mirror that feeds the replica first had L = 1. At the slow corner its output saw 0.34 V against 0.8 V on its diode, the replica current fell by 10 % and vg with it. L = 4 removed the error.
 
 The replica first used a stack of eight units for the earlier ladder unit (W = 48, L = 8). When the ladder moved to small parallel units, the replica became 60 parallel copies of the new unit. The signoff tool requires each cell file to define every subcircuit that it uses, hence the copy of the unit.
+
+## Revision without the gate replica
+
+The ladder gates now sit on vdd, so the replica and vg are gone. vbus and vcm come from one divider of 33 res_high_po units of 30 kΩ from vdd to vss, with vcm at 27/33 and vbus at 11/33 of vdd. The divider draws 1.8 µA at 1.8 V. ib_out is now one 2.5 µA unit in both modes, and dac_output scales its own currents with the mode.
+
+| Port | Function |
+|---|---|
+| ibias | 10 µA pushed in by the bench |
+| slow | high in slow mode |
+| rst_n | low during reset, connects the wake-up divider |
+| vbus | vdd/3, bus reference for dac_output |
+| vcm | 0.818 vdd, summing-node common mode |
+| ib_cmp, ib_ref | sink 10 µA in fast mode and 2.5 µA in slow mode |
+| ib_out | sinks 2.5 µA in both modes |
+
+While rst_n is low, a second divider of the same 33-unit ratio at 1/8 of the resistance is connected to vcm and vbus through small transmission gates, so the 10 pF and 4 pF filter capacitors charge about eight times faster. It is switched off at both ends in normal operation. Its end switches add about 0.1 % to its ratio, which the main divider settles after reset.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vbus | 0.600 V | 0.540 V | 0.661 V |
+| vcm | 1.473 V | 1.325 V | 1.620 V |
+| bias supply current, ibias included | 13.6 µA | 13.0 µA | 14.6 µA |
+
+These figures are from the loops testbench. vbus follows the supply, so it reaches 0.54 V at 1.62 V and 0.66 V at 1.98 V.
+
+## Wake-up time not measured
+
+No transient of the wake-up divider has been run, so the wake-up time at tt, slow and fast is not stated. The time constants of the main divider are about 1.5 µs on vcm and 0.9 µs on vbus, and those of the wake-up divider are about 0.2 µs and 0.1 µs.
