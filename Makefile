@@ -7,9 +7,9 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all cosim test pytest rtl-test conversion sim signoff check clean division
+.PHONY: all cosim layout test pytest rtl-test conversion sim signoff check clean division crossings gain
 
-all: cosim
+all: cosim layout
 
 # logic for ngspice's d_cosim, through Verilator
 cosim: $(COSIM)
@@ -19,6 +19,13 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	cd build/cosim && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
 		_obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a -pthread -lpthread -latomic -o sar_cosim.so
+
+# the ladder core, drawn by its script, with its wiring resistance against the budget
+layout: build/layout/m2m_ladder.gds
+
+build/layout/m2m_ladder.gds: layout/m2m_ladder.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/m2m_ladder.tcl
+	test -f $@
 
 # python measurement scripts
 pytest:
@@ -34,15 +41,16 @@ rtl-test:
 test: pytest rtl-test
 
 # the eight DC inputs in fast mode at the typical corner
-conversion: cosim
+conversion: cosim layout
 	signoff sim $(SIGNOFF_CONFIG) adc_fast --corner tt
 
 # one bench at one corner: make sim BENCH=dac_settle CORNER=slow
-sim: cosim
+sim: cosim layout
 	signoff sim $(SIGNOFF_CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/m2m_ladder.toml
 
 check: test signoff
 
@@ -61,3 +69,21 @@ division:
 		echo "$$corner: leg current over its binary share, saturated 48/2 nfet_01v8 | triode 8/4 nfet_01v8_lvt"; \
 		paste saturated.txt triode.txt | awk '{printf "  bit %s  %9.5f  %9.5f\n", substr($$1, 7), $$3, $$6}'; \
 	done | tee division.log
+
+# each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.md
+CROSSING_BENCHES := ladder_dnl dac_settle loops comparator_noise comparator_offset adc_fast
+CROSSING_CORNERS := slow_cold_high fast_hot_low ss_passives_low ff_passives_high
+crossings: cosim layout
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "signoff sim crossings/filadder.toml $$bench --corner $$corner --samples 1 -j 1 --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1; cp build/crossings/$$bench@$$corner.log build/crossings/$$bench@$$corner/sim.log"; \
+	done; done | xargs -P 8 -I{} sh -c '{}'
+	$(PYTHON) -m scripts.crossings_table $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner)))
+
+# the gain error over the ten mismatch samples at each corner, recorded in doc/gain_error.md
+gain: cosim layout
+	rm -rf build/gain
+	for corner in tt slow fast; do \
+		signoff sim $(SIGNOFF_CONFIG) ladder_dnl --corner $$corner --samples 10 --out build/gain/$$corner || true; \
+	done
+	$(PYTHON) -m scripts.gain_table build/gain/tt build/gain/slow build/gain/fast

@@ -1,6 +1,6 @@
 loop gain of every feedback loop
 
-.param code=512 slow=0 balcode=64
+.param code=512 slow=0 balcode=65
 
 * supplies and bench inputs
 Vdd vdd 0 {vdd}
@@ -20,12 +20,8 @@ XMcmp ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=
 
 Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vddb 0 bias
 
-* reference loop, broken between amplifier and sink
-Xdiv vref vr6 0 refbuf_div
-Xamp vr6 s g_amp ib_ref vddr 0 refbuf_amp
-Vpr g_amp g_sink dc 0 ac 0
-Ipr 0 g_amp dc 0 ac 0
-Xsink g_sink bottom s 0 refbuf_sink
+* closed reference buffer under the ladder that the bus loops see
+Xref vref bottom s rst_n ib_ref vddr 0 refbuf
 
 * ladder at the code, gates straight from sources on the vdd rail
 * trim at mid code, the top branch of each trim follows its bit and the others its complement
@@ -81,22 +77,84 @@ Xcasp busp gatep_cas dacn nb vddo 0 bus_cascode
 Cdp dacp 0 1p
 Cdn dacn 0 1p
 
-* closed reference buffer and output stage, the refbuf instance is the one that gains rst_n
-Vddc vddc 0 {vdd}
-Xrefc vref bottomc sc vddc ib_refc vddc 0 refbuf
-Xbiasc ibiasc slow rst_n vbusc vcmc ib_cmpc ib_refc ib_outc vddb 0 bias
-XMcmpc ib_cmpc ib_cmpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* two wide units stand in for the ladder at mid code
-XMladderpc buspc vddc bottomc 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMladdernc busnc vddc bottomc 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xoutc buspc busnc dacpc dacnc vbusc bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_outc vddc 0 dac_output
-Cdpc dacpc 0 1p
-Cdnc dacnc 0 1p
+* reference loop, broken between amplifier and sink, on a second ladder under the closed output stage
+Vddq vddq 0 {vdd}
+Ibiasq vddq ibiasq 10u
+XMcmpq ib_cmpq ib_cmpq vddq vddq sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbiasq ibiasq slow rst_n vbusq vcmq ib_cmpq ib_refq ib_outq vddq 0 bias
+Xdiv vref vr6 sq rst_n vddq 0 refbuf_div
+Xamp vr6 sq g_amp ib_refq vddq 0 refbuf_amp
+Vpr g_amp g_sink dc 0 ac 0
+Ipr 0 g_amp dc 0 ac 0
+Xsink g_sink bottomq sq 0 refbuf_sink
+Xladderq bottomq buspq busnq vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8
++ gp9 gn9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gp9 gn9 gn8 gp8 gn8 gp8 gn8 gp8
++ gn8 gp8 gn8 gp8 gn8 gp8 gp8 gn8 gn7 gp7 gn7 gp7 gn7 gp7 gn7 gp7 gp7 gn7 gn6 gp6 gn6 gp6 gn6 gp6
++ gp6 gn6 0 m2m_ladder
+Xoutq buspq busnq dacpq dacnq vbusq bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_outq vddq 0 dac_output
+Cdpq dacpq 0 1p
+Cdnq dacnq 0 1p
 
 .control
 set num_threads=1
 
-* operating point, supply current and headroom in both modes
+* balance trim search, fast mode, code 512
+* The trim is found at tt and held at every corner, so the code printed by the tt run is the one
+* written into held below, and the other corners print theirs only to show the drift.
+set held = 65
+alterparam slow=0
+alterparam code=512
+set low = 0
+set high = 127
+alterparam balcode=0
+reset
+op
+let imbalance = v(busp)-v(busn)
+set imbalance_low = "$&imbalance"
+destroy all
+alterparam balcode=127
+reset
+op
+let imbalance = v(busp)-v(busn)
+set imbalance_high = "$&imbalance"
+destroy all
+let product = $imbalance_low*$imbalance_high
+if product < 0
+  let span = $high - $low
+  while span > 1
+    let middle = floor(($low + $high)/2)
+    set middle = "$&middle"
+    alterparam balcode=$middle
+    reset
+    op
+    let imbalance = v(busp)-v(busn)
+    set imbalance_middle = "$&imbalance"
+    destroy all
+    let product = $imbalance_middle*$imbalance_low
+    if product > 0
+      set low = $middle
+      set imbalance_low = $imbalance_middle
+    else
+      set high = $middle
+      set imbalance_high = $imbalance_middle
+    end
+    let span = $high - $low
+  end
+  set found = $low
+  if abs($imbalance_high) < abs($imbalance_low)
+    set found = $high
+  end
+  echo balance_trim_found_code = $found
+  let residual = 1e6*abs($imbalance_high - $imbalance_low)
+  echo balance_trim_step_uv = $&residual
+else
+  echo balance_trim_found_code: FAIL as the trim range does not span the offset
+end
+echo balance_trim_held_code = $held
+alterparam balcode=$held
+
+* operating point, supply current and headroom in both modes, held trim
+set worst = 0
 foreach sl 0 1
 alterparam slow=$sl
 set mode = fast
@@ -110,12 +168,21 @@ set pushn = 10
 set pushp = 10
 set pulln = 10
 set pullp = 10
+set pushb = 10
+set pullb = 10
 foreach code 0 1 512 1022 1023
 alterparam code=$code
 reset
 op
 let imbalance = 1e6*(v(busp)-v(busn))
 echo imbalance_{$mode}_code{$code}_uv = $&imbalance
+if abs(imbalance) > $worst
+  set worst = "$&imbalance"
+  if imbalance < 0
+    let magnitude = -imbalance
+    set worst = "$&magnitude"
+  end
+end
 let level = v(dacp)
 echo dacp_{$mode}_code{$code}_v = $&level
 let level = v(dacn)
@@ -149,21 +216,30 @@ if vds < $pullp
   set pullp = "$&vds"
 end
 let vds = v(corr_amp)
-if vds < $pullp
-  set pullp = "$&vds"
+if vds < $pullb
+  set pullb = "$&vds"
+end
+let vds = vddo - v(corr_amp)
+if vds < $pushb
+  set pushb = "$&vds"
 end
 if $code = 512
   let idd = -1e6*i(vddb)
   echo bias_idd_{$mode}_ua = $&idd
   let idd = -1e6*i(vddo) - 1e6*v(s)/2500
   echo dac_output_idd_{$mode}_ua = $&idd
-  let idd = -1e6*i(vddc)
-  echo closed_refbuf_and_output_idd_{$mode}_ua = $&idd
-  let imbalance = 1e6*(v(buspc)-v(busnc))
-  echo closed_imbalance_{$mode}_uv = $&imbalance
-  let offset = 1e3*(v(s)-v(vr6))
+  let imbalance = 1e6*(v(buspq)-v(busnq))
+  echo cell_imbalance_{$mode}_uv = $&imbalance
+  if abs(imbalance) > $worst
+    set worst = "$&imbalance"
+    if imbalance < 0
+      let magnitude = -imbalance
+      set worst = "$&magnitude"
+    end
+  end
+  let offset = 1e3*(v(s)-v(xref.vr6))
   echo refbuf_offset_{$mode}_mv = $&offset
-  let ratio = (vddo-v(dacp))/@m.xcasn.xmcas.msky130_fd_pr__nfet_01v8_lvt[id]/(v(s)/@m.xsink.xms.msky130_fd_pr__nfet_01v8[id])
+  let ratio = (vddo-v(dacp))/@m.xcasn.xmcas.msky130_fd_pr__nfet_01v8_lvt[id]/(v(s)/@m.xref.xsink.xms.msky130_fd_pr__nfet_01v8[id])
   echo load_ratio_{$mode} = $&ratio
   let level = v(vbus)
   echo vbus_{$mode}_v = $&level
@@ -183,7 +259,10 @@ echo busn_amp_push_vds_{$mode}_v = $pushn
 echo busp_amp_push_vds_{$mode}_v = $pushp
 echo busn_amp_pull_vds_{$mode}_v = $pulln
 echo busp_amp_pull_vds_{$mode}_v = $pullp
+echo balance_amp_push_vds_{$mode}_v = $pushb
+echo balance_amp_pull_vds_{$mode}_v = $pullb
 end
+echo bus_imbalance_uv = $worst
 
 * tian's method, voltage injection through the probe source, then current injection
 * into the amplifier side, combined into the return ratio; 0 deg is negative feedback
@@ -322,6 +401,22 @@ alter Iprp acmag=0
 ac dec 10 10 1g
 let vx1 = v(gatep_amp)
 let iv1 = i(Vprp)
+* idle bus capacitance from the follower response of its cascode at 10 mhz
+* busn is left out at code 1023, because the termination unit ties it to the ladder there
+if $code = 0
+  let transconductance = @m.xcasp.xmcas.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let admittance = transconductance*(v(gatep_cas)/v(busp) - 1)
+  let freq = real(frequency)
+  let k = 0
+  while freq[k] < 9.99e6
+    let k = k + 1
+  end
+  let capacitance = imag(admittance[k])/(2*pi*freq[k])
+  let tau = 1e9*capacitance/transconductance
+  let picofarads = 1e12*capacitance
+  echo busp_idle_capacitance_{$mode}_pf = $&picofarads
+  echo busp_idle_tau_{$mode}_ns = $&tau
+end
 set first = $curplot
 alter Vprp acmag=0
 alter Iprp acmag=1

@@ -79,9 +79,10 @@ XCb vbus vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Cwvbus vbus vss 20f
 
 * wake-up divider, the same 33-unit ratio at 1/8 of the resistance, on only while rst_n is low
-* wide end switches, their 0.1 % of the divider is the error that the main divider settles after reset
+* The end units are shortened by the on-resistance of their switches (about 150 and 70 ohm at tt),
+* so the taps match the main divider. Wider switches leaked enough at ff, 85 c to move vbus by 0.14 %.
 XPw wtop rstb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=27.48
-XRw1 wtop w1 vss sky130_fd_pr__res_high_po w=1 l=11.1
+XRw1 wtop w1 vss sky130_fd_pr__res_high_po w=1 l=10.66
 XRw2 w1 w2 vss sky130_fd_pr__res_high_po w=1 l=11.1
 XRw3 w2 w3 vss sky130_fd_pr__res_high_po w=1 l=11.1
 XRw4 w3 w4 vss sky130_fd_pr__res_high_po w=1 l=11.1
@@ -113,11 +114,13 @@ XRw29 w28 w29 vss sky130_fd_pr__res_high_po w=1 l=11.1
 XRw30 w29 w30 vss sky130_fd_pr__res_high_po w=1 l=11.1
 XRw31 w30 w31 vss sky130_fd_pr__res_high_po w=1 l=11.1
 XRw32 w31 w32 vss sky130_fd_pr__res_high_po w=1 l=11.1
-XRw33 w32 wbot vss sky130_fd_pr__res_high_po w=1 l=11.1
+XRw33 w32 wbot vss sky130_fd_pr__res_high_po w=1 l=10.9
 XNw wbot rst vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
 * small transmission gates, so that their charge on release stays below 0.01 % of vcm and vbus
 XTcmn vcm rst wcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTcmp vcm rstb wcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTbsn vbus rst wbus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum width, with a dummy that takes back its channel charge at release
+XTbsn vbus rst wbus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDbsn vbus rstb vbus vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTbsp vbus rstb wbus vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -5,31 +5,33 @@
 XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one to one
 XMbias_n nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10 ua reference for the nmos tail
-XMbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 60 ua, low overdrive for headroom under the pair
-XMtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 20 ua, a third of the nmos tail so the nmos pair always dominates
+* 10 ua reference for the nmos tail, same length as the tail
+XMbias_nd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 60 ua, w/l 24 for headroom under the pair at the slow corner, l=2 for a steady current over the range
+XMtail_n tail_n nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 20 ua, a third of the nmos tail
 XMtail_p tail_p ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * preamplifier input pairs
-* moderate inversion, gm/id about 15 for gain and noise
-XMin_np minus inp tail_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMin_nn plus inn tail_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMin_pp minus inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMin_pn plus inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* gm/id about 17, l=1 so the gain holds where the drain-source voltage falls to 0.3 v at the top of the range
+XMin_np minus inp tail_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMin_nn plus inn tail_n vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* standard threshold, so the pair stays below threshold over the decision range at every corner. an lvt pair
+* took up to 15 % of the input gm there, varying with common mode, and moved the offset with it.
+XMin_pp minus inp tail_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_pn plus inn tail_p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * preamplifier loads
-* diode sets the output near vdd - 0.7 v, above the pair's source
-XMload_m minus minus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload_p plus plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half the diode width, cancels half its conductance for twice the gain
-XMcross_m minus plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcross_p plus minus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low overdrive keeps the outputs at 0.82 v or more at the slow corner, large area for matching
+XMload_m minus minus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMload_p plus plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* three quarters of the diode width, gain about 9
+XMcross_m minus plus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMcross_p plus minus vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* band limit for noise, 0.2 pf across the outputs, in both orientations
-XCband_m plus minus sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCband_p minus plus sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* band limit for noise, 0.1 pf across the outputs, in both orientations
+XCband_m plus minus sky130_fd_pr__cap_mim_m3_1 w=4.89 l=4.89
+XCband_p minus plus sky130_fd_pr__cap_mim_m3_1 w=4.89 l=4.89
 
 * strobe, high only with strobe_en high and clk low
 * minimum logic
@@ -48,7 +50,7 @@ XMstb2p strobe strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 * strongarm latch
 * as wide as each input device
 XMlatch_tail latch_tail strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* its offset is divided by the preamplifier gain of 7
+* its offset is divided by the preamplifier gain of about 9
 XMlatch_m node_m minus latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlatch_p node_p plus latch_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum, regenerates in under 1 ns

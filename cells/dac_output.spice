@@ -37,8 +37,11 @@ XMpull gate dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd
 XMpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMpush gate pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* dominant pole, with the cascode's gate capacitance
-XCgate gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* dominant pole
+* 8 kohm, a zero near 25 mhz that returns the phase taken by the mirror and bus poles
+XRzero gate zero vss sky130_fd_pr__res_high_po w=1 l=24
+* 0.8 pf, crossover at 10 to 20 mhz in fast mode
+XCgate zero vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cwgate gate vss 5f
 .ends
 
@@ -47,13 +50,23 @@ Cwgate gate vss 5f
 XMtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * large lvt pair in weak inversion, its offset is mostly threshold mismatch
-XMn diode busn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMp corr busp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp diode busp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMn first busn tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMmirror corr diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmirror first diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwfirst first vss 5f
 
-* integrating pole, about 1 mhz of loop bandwidth in fast mode
-XCcorr corr vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* second stage
+* eight diode units at eight times the diode current, so first rests at the diode voltage in both modes
+XMgain corr first vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* eight units of pb
+XMload corr pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* miller integrator
+* about 1/gm of the second stage in fast mode, which moves its right half-plane zero out of the loop
+XRzero first zero vss sky130_fd_pr__res_high_po w=1 l=12
+* 4 pf, about 1 mhz of loop bandwidth in fast mode
+XCmiller zero corr sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Cwcorr corr vss 10f
 
 * trim reference, 1/60 of pb, about 17 uv a step
@@ -61,51 +74,51 @@ XMtref tref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 nf=1 ad=0.145 as=0
 XMtdiode tref tref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=128 ad=9.28 as=9.425 pd=101.1 ps=102.7
 Cwtref tref vss 5f
 
-* binary trim sinks on fingers of the diode's unit, each steered to the diode or the output
-* the fixed unit on the output puts the balance point at code 64
+* binary trim sinks on fingers of the diode's unit, each steered to the diode or to first
+* the fixed unit on first puts the balance point near code 64
 XMtrim0 tr0 tref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSa0 diode bal0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb0 corr baln0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb0 first baln0 tr0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp0 baln0 bal0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn0 baln0 bal0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim1 tr1 tref vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=4 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 XSa1 diode bal1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb1 corr baln1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb1 first baln1 tr1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp1 baln1 bal1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn1 baln1 bal1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim2 tr2 tref vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=4 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74
 XSa2 diode bal2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb2 corr baln2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb2 first baln2 tr2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp2 baln2 bal2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn2 baln2 bal2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim3 tr3 tref vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=4 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9
 XSa3 diode bal3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb3 corr baln3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb3 first baln3 tr3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp3 baln3 bal3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn3 baln3 bal3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim4 tr4 tref vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=4 nf=16 ad=1.16 as=1.305 pd=12.64 ps=14.22
 XSa4 diode bal4 tr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb4 corr baln4 tr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb4 first baln4 tr4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp4 baln4 bal4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn4 baln4 bal4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim5 tr5 tref vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=4 nf=32 ad=2.32 as=2.465 pd=25.28 ps=26.86
 XSa5 diode bal5 tr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb5 corr baln5 tr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb5 first baln5 tr5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp5 baln5 bal5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn5 baln5 bal5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtrim6 tr6 tref vss vss sky130_fd_pr__nfet_01v8 w=32.0 l=4 nf=64 ad=4.64 as=4.785 pd=50.56 ps=52.14
 XSa6 diode bal6 tr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSb6 corr baln6 tr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSb6 first baln6 tr6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIp6 baln6 bal6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn6 baln6 bal6 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtfix corr tref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtfix first tref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
 .subckt bus_cascode bus gate drain nb vdd vss
 * wide lvt, the gate stays near 1.3 v at 82 ua in the slow corner
 XMcas drain gate bus vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
-* 2 ua standing current in fast mode, 0.5 ua in slow mode
-XMsink bus nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 16 units of nb, so the idle bus (about 3.5 pf) settles within 10 ns at the fast corner
+XMsink bus nb vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * r_l = 3 r_ref / (1 - p), p = 1/64.92 the trim pool's share at tt
 * each third is r_ref's strip lengthened to 2.5 kohm x 64.92/63.92, the head resistance included
 XRload1 vdd load1 vss sky130_fd_pr__res_high_po w=2.85 l=21.00

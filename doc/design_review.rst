@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added four cases (R13 to R16),
-and design work found one more (R17).
+and design work found one more (R17). A review of the revised plan, which moved the ladder
+into the triode region, added R18 to R25.
 Each row gives the failing case, its severity, the fix, and the run that covers it. A
 cover marked pending is listed in ``signoff/pending`` with its reason.
 
@@ -27,16 +28,17 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - A PMOS ladder cannot be biased at ss, -40 C (pinch-off near 1.24 V with the gate
        at 0 V), and at ff, 85 C its pinch-off falls below the buses.
      - blocks the requirement
-     - NMOS ladder, vg from a threshold-tracking replica, buses at 0.75 V, loads from vdd.
+     - NMOS ladder with every gate on vdd in the triode region, buses near 0.6 V, loads
+       from vdd.
      - ``adc_fast`` and ``dac_settle`` at the slow corner; the DC headroom runs at the
        crossings are pending
    * - R3
      - Switched ladder units kick the common gate vg by 0.1 to 0.4 V on a full-scale
        step and cost about 370 uA of gate charge at 500 kS/s.
      - likely to miss a row
-     - Static units whose drains are saturated; small steering pairs under them switch.
-     - ``dac_settle`` prints ``vg_move_mv`` (2.9 to 3.9 mV over the corners, above the
-       1 mV that the plan aimed at, though the step settles within the row); ``supply``
+     - The static gates sit on vdd itself, so no bias node is kicked; the switch units are
+       ladder units driven between vss and vdd.
+     - ``dac_settle``; ``supply``
    * - R4
      - A bus cascode starves at codes 0 and 1023, slews for about 30 ns and loses its
        phase margin at 78 nA.
@@ -99,8 +101,11 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - Capacitance-only extraction hides the ladder's wiring resistance (31 Ohm on the
        MSB leg is about 2 LSB).
      - likely to miss a row on the drawn ladder
-     - I x R of at most 0.05 mV on every leg and series path, from the layout script.
-     - pending (the ladder is not drawn yet)
+     - Wiring of at most 1e-4 of the unit's resistance on every leg and series path,
+       computed by the layout script from its own geometry.
+     - ``make layout`` fails over budget; the worst main leg is 0.218 Ohm against
+       0.25 Ohm. The trim paths are held to 1e-4 of the trim unit (4 Ohm), which is
+       listed as pending
    * - R13
      - With xp = xn the summing nodes move 0.29 V in common mode over the input range; a
        complementary preamplifier handing over between its pairs inside that range turns
@@ -141,7 +146,61 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
        the same function of drain; the bit 9 carry came out 15 to 29 LSB off and moved by
        several LSB across the corners.
      - blocks the requirement
-     - The main bits are groups of parallel units sharing gate, source and bulk; the M-2M
-       divider is kept for the trim pool and sub-ladders, whose ratio only scales the trim
-       step. This departs from the specification's M-2M DAC and is listed as pending.
+     - Closed by R18 and R19: the main DAC is again the M-2M ladder, now in the triode
+       region.
      - ``make division``; ``ladder_dnl``
+   * - R18
+     - Saturated legs misdivide in the kit's models, 2 to 12 % off their binary shares and
+       moving by several per cent between the corners.
+     - blocks the requirement
+     - Every unit in the triode region with its gate on vdd, each leg a static unit under a
+       pair of switch units, nfet_01v8_lvt of W/L 8/4.
+     - ``make division``: the triode legs lie within 0.47 % of binary (bit 9) and move by
+       about 0.05 % over tt, slow and fast; ``ladder_dnl``
+   * - R19
+     - A triode ladder turns any difference between busp and busn into code-dependent
+       error; 0.2 mV gives 0.34 LSB of DNL, and no bit trim removes it.
+     - blocks the requirement
+     - A balance amplifier senses busp - busn and corrects one cascode, with a static
+       balance trim found at typical.
+     - ``ladder_dnl`` prints ``bus_imbalance_uv`` over all 1024 codes; ``loops`` prints
+       it at codes 0, 512 and 1023 in both modes
+   * - R20
+     - The trim pool lowers the full scale by its share of I_ref.
+     - blocks the requirement
+     - R_L = 3 R_ref/(1 - p) with p = 1/64.92, the pool branch made mostly of main units.
+     - ``adc_fast`` at typical (input 960.3 LSB); ``make gain``
+   * - R21
+     - PMOS sense pairs sensing 0.6 V have no tail headroom at the slow corner.
+     - blocks the requirement
+     - pfet_01v8_lvt pairs, nfet_01v8_lvt cascodes, at least 0.15 V across every tail.
+     - ``loops`` prints every tail and output-stage V_DS
+   * - R22
+     - The idle bus is slow at a few microamperes of standing current, and large trim
+       switches add to its capacitance.
+     - likely to miss a row
+     - Trim sub-ladders of W/L 1/8 units, standing current sized from the bus
+       capacitance at the fast corner and cut in slow mode.
+     - ``dac_settle`` (steps between codes 0 and 1023, ``down_ns`` at every corner);
+       ``adc_fast`` at the fast corner
+   * - R23
+     - With vcm at mid supply every decision common mode falls where neither input pair
+       has gain at ss, -40 C, 1.62 V.
+     - blocks the requirement
+     - vcm is 0.82 x vdd so the NMOS pair decides over the whole range; the change of
+       offset over that range is simulated over mismatch samples.
+     - ``comparator_offset`` over ten samples at every corner
+   * - R24
+     - A bit 9 trim of +-4 LSB covers only 2.4 sigma of its carry correction, which also
+       holds the trims of bits 8 to 6 and a systematic 1.4 LSB.
+     - likely to miss a row
+     - +-8 and +-4 LSB on bits 9 and 8, +-1 and +-0.5 LSB on bits 7 and 6, in steps of
+       1/16 LSB; ``ladder_dnl`` warns when a trim sits at an end of its range.
+     - ``ladder_dnl``; ``tests/test_trim.py`` (a 6.2 LSB correction in either direction)
+   * - R25
+     - The first conversion after power-up was out of scale at the slow corner, with the
+       reference and vcm filters still settling after a 15 us reset.
+     - likely to miss a row
+     - The filters of vref/6, vcm and vbus are precharged while reset is held, and the
+       wake-up time is stated in the datasheet.
+     - ``mode_change`` converts a full-scale input first after reset at every corner

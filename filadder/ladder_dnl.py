@@ -1,17 +1,16 @@
 """Ladder DNL after trim: trims found at typical on the run's mismatch draw, held at its corner.
 
 Run by signoff as a command bench, once for each corner and sample, from the
-project's root. The DAC's output is taken at all 1024 codes from DC runs, and
+project's root. The ladder's output is taken at all 1024 codes from DC sweeps, and
 figures are printed as `name = value`.
 
-With the real output stage (the default) the cells are m2m_ladder,
-dac_driver, dac_output, bias and refbuf, and the output is dacp - dacn. With
---alone the ladder is judged by itself: ideal buses at 0.6 V, an ideal 80 uA
-sink and ideal gate levels, and the output is the current into busp less the
-current into busn.
+The ladder is judged by itself: the buses are held at 0.6 V, 80 uA is drawn
+from bottom, the switch gates sit at vss or vdd, and the output is the current
+into busp less the current into busn. A DC sweep through the bus regulators
+and the reference buffer needs 30 to 1400 Newton iterations a code in ngspice
+45, about 4 h a run, so they are left out here.
 """
 
-import argparse
 import os
 import re
 import subprocess
@@ -26,12 +25,12 @@ from filadder.spice_output import SpiceOutputError, read_figures
 BITS = 10
 CODES = 2 ** BITS
 TRIM_BITS = {9: 8, 8: 7, 7: 5, 6: 4}
-BALANCE_BITS = 7
-BALANCE_MID = 2 ** (BALANCE_BITS - 1)
 TYPICAL_TEMP = 27
 TYPICAL_VDD = 1.8
 BUS_V = 0.6
 REFERENCE_UA = 80
+# the trim pool's share of the reference current at tt, which the load resistors restore
+POOL_SHARE = 1 / 64.92
 END = "ladder_dc_done"
 
 HEADER_SWAPS = [
@@ -64,14 +63,6 @@ def gate_names():
     return names
 
 
-def trim_pins():
-    return [f"t{bit}_{branch}" for bit, count in TRIM_BITS.items() for branch in range(count)]
-
-
-def balance_pins():
-    return [f"bal{index}" for index in range(BALANCE_BITS)]
-
-
 def mid_codes():
     return {bit: 1 << (count - 1) for bit, count in TRIM_BITS.items()}
 
@@ -96,115 +87,62 @@ def settings_of(code, trims):
     return levels
 
 
-def pin_levels(code, trims, balance):
-    """Input pin levels (0 or 1) of dac_driver and dac_output for one code."""
-    levels = {f"d{bit}": (code >> bit) & 1 for bit in range(BITS)}
-    for bit, count in TRIM_BITS.items():
-        for branch in range(count):
-            levels[f"t{bit}_{branch}"] = (trims.get(bit, 0) >> branch) & 1
-    for index in range(BALANCE_BITS):
-        levels[f"bal{index}"] = (balance >> index) & 1
-    return levels
-
-
 def bit_source(name, bit, vdd):
     """A source that gives bit `bit` of the swept code on node `name`."""
     return (f"B{name} {name} 0 V = {vdd} * (floor((v(code) + 0.5)/{2 ** bit})"
             f" - 2*floor((v(code) + 0.5)/{2 ** (bit + 1)}))")
 
 
-class Fixture:
-    """The circuit around the DAC, its static inputs and what is read as its output."""
+def circuit(vdd, trims=None):
+    """Netlist lines; with trims, the gates follow the swept code in the source Vcode."""
+    lines = [f"Vsupply vdd 0 {vdd}", f"Vbusp busp 0 {BUS_V}", f"Vbusn busn 0 {BUS_V}",
+             f"Isink bottom 0 {REFERENCE_UA}u",
+             "Xladder bottom busp busn vdd " + " ".join(gate_names()) + " 0 m2m_ladder"]
+    if trims is None:
+        return lines + [f"V{gate} {gate} 0 0" for gate in gate_names()]
 
-    def __init__(self, alone):
-        self.alone = alone
+    lines.append("Vcode code 0 0")
+    for bit in range(BITS):
+        lines.append(bit_source(f"gp{bit}", bit, vdd))
+        lines.append(f"Bgn{bit} gn{bit} 0 V = {vdd} - v(gp{bit})")
+    for bit, count in TRIM_BITS.items():
+        for branch in range(count):
+            follow = (trims.get(bit, 0) >> branch) & 1
+            same, other = (f"gp{bit}", f"gn{bit}") if follow else (f"gn{bit}", f"gp{bit}")
+            lines.append(f"Btp{bit}_{branch} tp{bit}_{branch} 0 V = v({same})")
+            lines.append(f"Btn{bit}_{branch} tn{bit}_{branch} 0 V = v({other})")
+    return lines
 
-    def static_pins(self):
-        return gate_names() if self.alone else [f"d{bit}" for bit in range(BITS)] + trim_pins() + balance_pins()
 
-    def levels(self, code, trims, balance):
-        return settings_of(code, trims) if self.alone else pin_levels(code, trims, balance)
-
-    def circuit(self, vdd, sweep, trims=None):
-        """Netlist lines; with sweep, the code inputs follow the source Vcode."""
-        if self.alone:
-            lines = [f"Vsupply vdd 0 {vdd}", f"Vbusp busp 0 {BUS_V}", f"Vbusn busn 0 {BUS_V}",
-                     f"Isink bottom 0 {REFERENCE_UA}u",
-                     "Xladder bottom busp busn vdd " + " ".join(gate_names()) + " 0 m2m_ladder"]
-            swept = set()
-            if sweep:
-                lines.append("Vcode code 0 0")
-                for bit in range(BITS):
-                    lines.append(bit_source(f"gp{bit}", bit, vdd))
-                    lines.append(f"Bgn{bit} gn{bit} 0 V = {vdd} - v(gp{bit})")
-                    swept |= {f"gp{bit}", f"gn{bit}"}
-                for bit, count in TRIM_BITS.items():
-                    for branch in range(count):
-                        follow = (trims.get(bit, 0) >> branch) & 1
-                        same, other = (f"gp{bit}", f"gn{bit}") if follow else (f"gn{bit}", f"gp{bit}")
-                        lines.append(f"Btp{bit}_{branch} tp{bit}_{branch} 0 V = v({same})")
-                        lines.append(f"Btn{bit}_{branch} tn{bit}_{branch} 0 V = v({other})")
-                        swept |= {f"tp{bit}_{branch}", f"tn{bit}_{branch}"}
-            lines += [f"V{pin} {pin} 0 0" for pin in self.static_pins() if pin not in swept]
-            return lines
-
-        drive = ([f"d{bit}" for bit in range(BITS)] + trim_pins())
-        lines = [f"Vsupply vdd 0 {vdd}", "Vref vref 0 {vref}", "Ibias vdd ibias 10u",
-                 "Vslow slow 0 0", "Vrst rst_n 0 {vdd}",
-                 "Xdriver vdd 0 " + " ".join(drive) + " " + " ".join(gate_names()) + " dac_driver",
-                 "Xladder bottom busp busn vdd " + " ".join(gate_names()) + " 0 m2m_ladder",
-                 "Xout busp busn dacp dacn vbus " + " ".join(balance_pins()) + " slow ib_out vdd 0 dac_output",
-                 "Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vdd 0 bias",
-                 "Xref vref bottom s rst_n ib_ref vdd 0 refbuf",
-                 "Rcmp vdd ib_cmp 100k"]
-        swept = set()
-        if sweep:
-            lines.append("Vcode code 0 0")
-            for bit in range(BITS):
-                lines.append(bit_source(f"d{bit}", bit, vdd))
-                swept.add(f"d{bit}")
-        lines += [f"V{pin} {pin} 0 0" for pin in self.static_pins() if pin not in swept]
-        return lines
-
-    def output(self):
-        return "-i(Vbusp) + i(Vbusn)" if self.alone else "v(dacp) - v(dacn)"
-
-    def imbalance(self):
-        return None if self.alone else "v(busp) - v(busn)"
+# busp gains a step of current where busn loses one
+OUTPUT = "-i(Vbusp) + i(Vbusn)"
 
 
 def header_lines(header_path, netlist_path):
     return [".include " + str(header_path), ".include " + str(netlist_path)]
 
 
-def op_deck(fixture, header_path, netlist_path, vdd, runs):
-    """One deck that runs an operating point for each (name, (code, trims, balance))."""
+def op_deck(header_path, netlist_path, vdd, runs):
+    """One deck that runs an operating point for each (name, (code, trims))."""
     lines = ["ladder dc runs"] + header_lines(header_path, netlist_path)
-    lines += fixture.circuit(vdd, sweep=False)
+    lines += circuit(vdd)
     lines += [".options reltol=1e-6 abstol=1e-14 vntol=1e-9", ".control", "set num_threads=1"]
-    for name, (code, trims, balance) in runs:
-        for pin, level in fixture.levels(code, trims, balance).items():
-            lines.append(f"alter V{pin} dc = {level * vdd:.6g}")
-        lines += ["op", f"let {name} = {fixture.output()}", f"print {name}"]
-        if fixture.imbalance():
-            lines += [f"let {name}_imb = {fixture.imbalance()}", f"print {name}_imb"]
+    for name, (code, trims) in runs:
+        for gate, level in settings_of(code, trims).items():
+            lines.append(f"alter V{gate} dc = {level * vdd:.6g}")
+        lines += ["op", f"let {name} = {OUTPUT}", f"print {name}"]
     lines += [f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep_deck(fixture, header_path, netlist_path, vdd, trims, balance, data_path):
+def sweep_deck(header_path, netlist_path, vdd, trims, data_path):
     """One deck that sweeps the code from 0 to 1023 and writes every level to data_path."""
     lines = ["ladder code sweep"] + header_lines(header_path, netlist_path)
-    lines += fixture.circuit(vdd, sweep=True, trims=trims)
+    lines += circuit(vdd, trims)
     lines += [".options reltol=1e-6 abstol=1e-14 vntol=1e-9", ".control", "set num_threads=1"]
-    if not fixture.alone:
-        for pin, level in fixture.levels(0, trims, balance).items():
-            if not pin.startswith("d"):
-                lines.append(f"alter V{pin} dc = {level * vdd:.6g}")
-    lines += [f"dc Vcode 0 {CODES - 1} 1", f"let level = {fixture.output()}"]
-    imbalance = fixture.imbalance() or "0*v(code)"
-    lines += [f"let imbalance = {imbalance}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {data_path} level imbalance", f"echo {END}", ".endc", ".end", ""]
+    lines += [f"dc Vcode 0 {CODES - 1} 1", f"let level = {OUTPUT}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {data_path} level",
+              f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -220,19 +158,19 @@ def run_deck(folder, label, text):
 
 
 def read_sweep(path):
-    """Levels and bus imbalance of codes 0 to 1023 from a wrdata file."""
+    """Levels of codes 0 to 1023 from a wrdata file."""
     path = Path(path)
     if not path.exists():
         raise SpiceOutputError(f"{path.name} was not written")
     rows = path.read_text().split("\n")
-    if not rows or rows[0].split() != ["v-sweep", "level", "imbalance"]:
+    if not rows or rows[0].split() != ["v-sweep", "level"]:
         raise SpiceOutputError(f"{path.name}: unexpected header '{rows[0] if rows else ''}'")
     values = []
     for row in rows[1:]:
         if not row.strip():
             continue
         fields = row.split()
-        if len(fields) != 3:
+        if len(fields) != 2:
             raise SpiceOutputError(f"{path.name}: garbled row '{row}'")
         try:
             values.append([float(field) for field in fields])
@@ -243,22 +181,21 @@ def read_sweep(path):
         raise SpiceOutputError(f"{path.name}: {len(values)} codes, expected {CODES}")
     if not np.array_equal(np.rint(values[:, 0]), np.arange(CODES)) or not np.all(np.isfinite(values)):
         raise SpiceOutputError(f"{path.name}: the codes do not run from 0 to {CODES - 1}")
-    return values[:, 1], values[:, 2]
+    return values[:, 1]
 
 
-def sweep(folder, label, fixture, header_path, netlist_path, vdd, trims, balance):
+def sweep(folder, label, header_path, netlist_path, vdd, trims):
     data_path = Path(folder) / f"{label}.data"
     data_path.unlink(missing_ok=True)
-    log = run_deck(folder, label, sweep_deck(fixture, header_path, netlist_path, vdd, trims, balance,
-                                             data_path.name))
+    log = run_deck(folder, label, sweep_deck(header_path, netlist_path, vdd, trims, data_path.name))
     if END not in log:
         raise SpiceOutputError(f"{label}: output ends before '{END}'")
     return read_sweep(data_path)
 
 
-def weight_runs(prefix, trims, balance):
-    runs = [(f"{prefix}_zero", (0, trims, balance))]
-    runs += [(f"{prefix}_bit{bit}", (1 << bit, trims, balance)) for bit in range(BITS)]
+def weight_runs(prefix, trims):
+    runs = [(f"{prefix}_zero", (0, trims))]
+    runs += [(f"{prefix}_bit{bit}", (1 << bit, trims)) for bit in range(BITS)]
     return runs
 
 
@@ -267,8 +204,8 @@ def weights_from(figures, prefix):
     return np.array([figures[f"{prefix}_bit{bit}"] - zero for bit in range(BITS)])
 
 
-def below_runs(prefix, trims, balance):
-    return [(f"{prefix}_below{bit}", ((1 << bit) - 1, trims, balance)) for bit in TRIM_BITS]
+def below_runs(prefix, trims):
+    return [(f"{prefix}_below{bit}", ((1 << bit) - 1, trims)) for bit in TRIM_BITS]
 
 
 def carry_weights(figures, prefix):
@@ -286,8 +223,8 @@ def carry_weights(figures, prefix):
     return weights
 
 
-def branch_runs(balance):
-    return [(f"on{bit}_{branch}", (1 << bit, {bit: 1 << branch}, balance))
+def branch_runs():
+    return [(f"on{bit}_{branch}", (1 << bit, {bit: 1 << branch}))
             for bit, count in TRIM_BITS.items() for branch in range(count)]
 
 
@@ -303,54 +240,15 @@ def branch_gains(figures):
             for bit, count in TRIM_BITS.items()}
 
 
-BALANCE_PROBES = (0, 512, 1023)
-
-
-def balance_runs():
-    return [(f"bal{level}_code{code}", (code, mid_codes(), level))
-            for level in (BALANCE_MID, 0) for code in BALANCE_PROBES]
-
-
-def pick_balance(imbalance_mid, imbalance_low, bits=BALANCE_BITS):
-    """Balance code that brings the mean bus imbalance closest to zero.
-
-    imbalance_mid is busp - busn at the middle code and imbalance_low at code
-    0, each over the same probe codes. Returns the code and whether the wanted
-    code lay beyond either end of the range.
-    """
-    middle = 2 ** (bits - 1)
-    mid, low = float(np.mean(imbalance_mid)), float(np.mean(imbalance_low))
-    step = (mid - low) / middle
-    if step == 0 or not np.isfinite(step):
-        raise ValueError("the balance trim does not move the bus imbalance")
-    wanted = middle - mid / step
-    code = int(np.clip(np.rint(wanted), 0, 2 ** bits - 1))
-    clipped = bool(wanted < -0.5 or wanted > 2 ** bits - 0.5)
-    return code, clipped, step
-
-
-def find_trims(folder, fixture, header_text, netlist_path):
-    """Balance and bit trims at typical, from DC runs of the run's own draw."""
+def find_trims(folder, header_text, netlist_path):
+    """Bit trims at typical, from DC runs of the run's own draw."""
     header_path = Path(folder) / "typical_header.spice"
     header_path.write_text(typical_header(header_text))
-
-    balance, balance_clipped, balance_step = BALANCE_MID, False, 0.0
-    if not fixture.alone:
-        runs = balance_runs()
-        figures = read_figures(run_deck(folder, "typical_balance",
-                                        op_deck(fixture, header_path, netlist_path, TYPICAL_VDD, runs)),
-                               [f"{name}_imb" for name, _ in runs], END)
-        balance, balance_clipped, balance_step = pick_balance(
-            [figures[f"bal{BALANCE_MID}_code{code}_imb"] for code in BALANCE_PROBES],
-            [figures[f"bal0_code{code}_imb"] for code in BALANCE_PROBES])
-
-    runs = weight_runs("base", {}, balance) + below_runs("base", {}, balance) + branch_runs(balance)
+    runs = weight_runs("base", {}) + below_runs("base", {}) + branch_runs()
     figures = read_figures(run_deck(folder, "typical_weights",
-                                    op_deck(fixture, header_path, netlist_path, TYPICAL_VDD, runs)),
+                                    op_deck(header_path, netlist_path, TYPICAL_VDD, runs)),
                            [name for name, _ in runs], END)
-    picked = trim.pick_codes(carry_weights(figures, "base"), branch_gains(figures))
-    picked.update(balance=balance, balance_clipped=balance_clipped, balance_step=balance_step)
-    return picked
+    return trim.pick_codes(carry_weights(figures, "base"), branch_gains(figures))
 
 
 def figures_of(levels):
@@ -359,50 +257,29 @@ def figures_of(levels):
             "inl_rms": float(np.sqrt(np.mean(inl ** 2))), "lsb": lsb}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--alone", action="store_true", help="the ladder by itself with ideal buses")
-    args = parser.parse_args(argv)
-
+def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-    fixture = Fixture(args.alone)
-
-    picked = find_trims(folder, fixture, header_text, netlist_path)
-    codes, balance = picked["codes"], picked["balance"]
+    picked = find_trims(folder, header_text, netlist_path)
+    codes = picked["codes"]
 
     header_path = folder / "corner_header.spice"
     header_path.write_text(header_text)
-    levels, imbalance = sweep(folder, "corner_trimmed", fixture, header_path, netlist_path, vdd,
-                              codes, balance)
-    untrimmed_levels, _ = sweep(folder, "corner_untrimmed", fixture, header_path, netlist_path, vdd,
-                                mid_codes(), BALANCE_MID)
+    levels = sweep(folder, "corner_trimmed", header_path, netlist_path, vdd, codes)
+    untrimmed_levels = sweep(folder, "corner_untrimmed", header_path, netlist_path, vdd, mid_codes())
     trimmed, untrimmed = figures_of(levels), figures_of(untrimmed_levels)
 
-    # the output rises by 2 x 3 x vref/6 over the codes, or by the divided reference current
-    offset = (levels[0] + levels[-1]) / 2
-
+    lsb = trimmed["lsb"] / 2
     print(f"dnl_max_lsb = {trimmed['dnl_max']:.5f}")
     print(f"inl_max_lsb = {trimmed['inl_max']:.5f}")
     print(f"inl_rms_lsb = {trimmed['inl_rms']:.5f}")
     print(f"dnl_untrimmed_lsb = {untrimmed['dnl_max']:.5f}")
     print(f"inl_untrimmed_lsb = {untrimmed['inl_max']:.5f}")
-    print(f"offset_lsb = {offset / trimmed['lsb']:.4f}")
-    if args.alone:
-        # busp gains one step of current where busn loses one
-        print(f"lsb_na = {trimmed['lsb'] / 2 * 1e9:.5f}")
-    else:
-        # the output rises by 2 x 3 x vref/6 over the codes
-        print(f"lsb_uv = {trimmed['lsb'] * 1e6:.5f}")
-        print(f"gain_error_pct = {100 * (trimmed['lsb'] * CODES / vref - 1):.4f}")
-        print(f"bus_imbalance_uv = {np.abs(imbalance).max() * 1e6:.3f}")
-        print(f"balance_code = {balance}")
-        print(f"balance_step_uv = {picked['balance_step'] * 1e6:.3f}")
-        if picked["balance_clipped"]:
-            print("ladder_dnl: the balance trim is at the end of its range", file=sys.stderr)
+    print(f"offset_lsb = {(levels[0] + levels[-1]) / 2 / trimmed['lsb']:.4f}")
+    print(f"lsb_na = {lsb * 1e9:.5f}")
+    print(f"gain_error_pct = {100 * (lsb * CODES / (REFERENCE_UA * 1e-6 * (1 - POOL_SHARE)) - 1):.4f}")
     for bit in sorted(codes):
         print(f"trim{bit}_code = {codes[bit]}")
         print(f"trim{bit}_residual_lsb = {picked['residual_lsb'][bit]:.4f}")

@@ -89,20 +89,17 @@ def test_typical_deck_gives_the_figure_of_signoffs_typical_header(tmp_path):
     assert abs(slow / typical - 1) > 0.05
 
 
-def sweep_file(path, levels, imbalance=None, header="v-sweep           level             imbalance"):
-    imbalance = np.zeros(len(levels)) if imbalance is None else imbalance
-    rows = [header] + [f" {code:.10e} {level:.10e} {error:.10e}"
-                       for code, (level, error) in enumerate(zip(levels, imbalance))]
+def sweep_file(path, levels, header="v-sweep           level"):
+    rows = [header] + [f" {code:.10e} {level:.10e}" for code, level in enumerate(levels)]
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
 def test_sweep_is_read_in_code_order(tmp_path):
-    levels = 1e-3 * np.arange(1024) - 0.5
-    imbalance = np.linspace(-2e-5, 3e-5, 1024)
-    read_levels, read_imbalance = ladder_dnl.read_sweep(sweep_file(tmp_path / "a.data", levels, imbalance))
-    assert read_levels == pytest.approx(levels)
-    assert read_imbalance[-1] == pytest.approx(3e-5)
+    levels = 1.5e-7 * np.arange(1024) - 7.7e-5
+    levels[700] += 3e-9
+    read_levels = ladder_dnl.read_sweep(sweep_file(tmp_path / "a.data", levels))
+    assert read_levels == pytest.approx(levels, rel=1e-9)
 
 
 def test_truncated_sweep_fails(tmp_path):
@@ -140,30 +137,6 @@ def test_levels_with_known_dnl_and_inl():
     inl = np.concatenate([[0.0], np.cumsum(steps)]) / lsb - np.arange(1024)
     assert figures["inl_max"] == pytest.approx(np.abs(inl).max())
     assert figures["inl_rms"] == pytest.approx(np.sqrt(np.mean(inl ** 2)))
-
-
-@pytest.mark.parametrize("offset", [3.1e-4, -5.2e-4])
-def test_balance_code_cancels_the_imbalance(offset):
-    step = 15.6e-6
-    at_mid = [offset + 1e-6, offset, offset - 1e-6]
-    at_zero = [value - 64 * step for value in at_mid]
-    code, clipped, measured_step = ladder_dnl.pick_balance(at_mid, at_zero)
-    assert measured_step == pytest.approx(step)
-    assert code == round(64 - offset / step)
-    assert not clipped
-
-
-@pytest.mark.parametrize("offset", [1.2e-3, -1.3e-3])
-def test_balance_beyond_its_range_is_flagged(offset):
-    step = 15.6e-6
-    code, clipped, _ = ladder_dnl.pick_balance([offset], [offset - 64 * step])
-    assert clipped
-    assert code == (0 if offset > 0 else 127)
-
-
-def test_balance_trim_that_does_nothing_fails():
-    with pytest.raises(ValueError, match="does not move"):
-        ladder_dnl.pick_balance([1e-4], [1e-4])
 
 
 def test_carry_weight_is_the_measured_carry_step():

@@ -3,9 +3,10 @@
 filadder is a 10-bit successive-approximation ADC for a multi-sensor interface on SKY130.
 It converts a single-ended input of 0 to 1.2 V at 500 kS/s from a 6 MHz clock (fast mode,
 12 cycles a conversion) or at 50 kS/s from a 1.5 MHz clock (slow mode, 30 cycles, with the
-comparator and reference-buffer bias cut fourfold). The DAC steers the currents of a
-MOSFET-only current divider on one gate voltage into two buses, and the upper bits are
-adjusted by small M-2M trim sub-ladders. The sampled input and the two complementary DAC
+comparator, reference-buffer and bus-amplifier bias cut fourfold). The DAC is a MOSFET-only
+M-2M ladder used as a current divider: identical NMOS units with every gate on vdd run in
+the triode region, each leg steers its current into one of two buses held at one potential,
+and the upper bits are adjusted by small M-2M trim sub-ladders. The sampled input and the two complementary DAC
 outputs meet on two capacitive summing nodes, and a comparator decides the sign of their
 difference. The SAR logic is SystemVerilog and runs inside the ngspice transient through
 d_cosim and Verilator.
@@ -16,11 +17,11 @@ d_cosim and Verilator.
    dacp ─────────────────────── C_D+ ───┘      │       ▲             │
    dacn ─────────────────────── C_D- ───── xn ─┘      clk            │ d[9:0], sample, slow
                                                                      ▼
- vdd ─ R_L ─ dacp/dacn ─ dac_output (regulated cascodes) ─ busp/busn ─ steering ◄─ dac_driver
+ vdd ─ R_L ─ dacp/dacn ─ dac_output (cascodes, balance loop) ─ busp/busn ─ switch units ◄─ dac_driver
                                                                      │
-                        m2m_ladder (static units on vg, trim sub-ladders) ─ bottom ─ M_s ─ s ─ R_ref
-                                                                               ▲      │
-                                                              vref/6 ─ refbuf ─┘◄─────┘
+                    m2m_ladder (triode units, gates on vdd, trim sub-ladders) ─ bottom ─ M_s ─ s ─ R_ref
+                                                                                       ▲      │
+                                                                      vref/6 ─ refbuf ─┘◄─────┘
 ```
 
 ## Results
@@ -55,19 +56,20 @@ doc/run_times.md.
 
 ## Use
 
-The two commands:
-
 | Command | What it runs |
 |---|---|
 | `make conversion` | the eight DC inputs in fast mode at the typical corner, whole circuit on transistors with the logic in the loop |
-| `make check` | the Python and logic tests, then `signoff run signoff/filadder.toml` over every bench and corner |
+| `make check` | the Python and logic tests, then `signoff run` on signoff/filadder.toml and signoff/m2m_ladder.toml |
+| `make sim BENCH=dac_settle CORNER=slow` | one bench at one corner |
+| `make layout` | draws the ladder core into build/layout and checks its wiring resistance |
+| `make division` | the saturated and the triode M-2M divider side by side at tt, slow and fast |
+| `make gain` | the ladder's gain error over the ten mismatch samples at each corner, into doc/gain_error.md |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, into doc/crossings.md |
 
-`make sim BENCH=dac_settle CORNER=slow` runs one bench at one corner, and `make division`
-prints the division error of a plain M-2M divider in the kit's models. `make check` is
-what CI runs through `.ci/run`.
+`make check` is what CI runs through `.ci/run`.
 
 The project needs these tools on the path: ngspice 45 with d_cosim and its `vlnggen`
-script, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
+script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
 packages in `requirements.txt` (numpy, scipy, pytest, matplotlib), and `signoff`, the
 sign-off command that judges every bench against the specification's limits. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -78,12 +80,12 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | Cell | Function |
 |---|---|
 | `sample_hold` | bootstrapped NMOS switch onto C_S+ (cap_mim_m3_1), bottom-plate switch, dummy C_S-, coupling caps C_D+ and C_D-, reset switches of xp and xn |
-| `m2m_ladder` | current divider of static NMOS units on vg, steering pairs, trim pool and M-2M trim sub-ladders for bits 9 to 6 |
-| `dac_driver` | transistor buffers to the steering gates, trim steering logic |
-| `dac_output` | regulated NMOS cascodes holding busp and busn at vbus, standing currents, load resistors |
-| `refbuf` | two-stage Miller op-amp forcing vref/6 across R_ref through M_s |
+| `m2m_ladder` | ten-section M-2M divider of triode nfet_01v8_lvt units (W/L 8/4), each leg a static unit under a pair of switch units, trim pool and M-2M trim sub-ladders of W/L 1/8 units for bits 9 to 6 |
+| `dac_driver` | transistor buffers to the switch gates from the rail that ties the static gates, trim steering logic |
+| `dac_output` | bus amplifiers and nfet_01v8_lvt cascodes holding busn at vbus and busp at busn, balance amplifier with its trim, standing currents, load resistors |
+| `refbuf` | two-stage Miller op-amp forcing vref/6 across R_ref through M_s, divider filter precharged during reset |
 | `comparator` | complementary-input preamplifier, StrongARM latch, SR output |
-| `bias` | mirrors from the 10 uA bias current, vg, vbus, vcm |
+| `bias` | mirrors from the 10 uA bias current, vbus, vcm, filters precharged during reset |
 | `logic_buffer` | buffers from the logic to the sampler, the comparator and the bias |
 | `filadder` | top level, with `sar_logic` through d_cosim |
 
@@ -98,7 +100,8 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | clk | input | 6 MHz fast, 1.5 MHz slow |
 | rst_n | input | asynchronous reset, active low |
 | speed | input | 1 fast, 0 slow |
-| t9_0..t9_6, t8_0..t8_5, t7_0..t7_4, t6_0..t6_3 | input | static trim codes of bits 9 to 6, 1/16 LSB a step |
+| t9_0..t9_7, t8_0..t8_6, t7_0..t7_4, t6_0..t6_3 | input | static trim codes of bits 9 to 6, 1/16 LSB a step (about ±8, ±4, ±1 and ±0.5 LSB) |
+| bal0..bal6 | input | static balance trim of the bus amplifiers, code 64 nominal |
 | code0..code9 | output | result, updated at the end of each conversion |
 | done | output | high for one clock cycle when the code is updated |
 
@@ -107,6 +110,8 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level |
+| `layout/` | the Magic script that draws the ladder core |
+| `crossings/` | the extra corners of `make crossings` |
 | `benches/` | ngspice decks, one for each group of figures |
 | `rtl/` | SAR logic and its d_cosim wrapper |
 | `filadder/` | Python measurement and trim scripts |

@@ -55,16 +55,31 @@ The ladder gates now sit on vdd, so the replica and vg are gone. vbus and vcm co
 | ib_cmp, ib_ref | sink 10 µA in fast mode and 2.5 µA in slow mode |
 | ib_out | sinks 2.5 µA in both modes |
 
-While rst_n is low, a second divider of the same 33-unit ratio at 1/8 of the resistance is connected to vcm and vbus through small transmission gates, so the 10 pF and 4 pF filter capacitors charge about eight times faster. It is switched off at both ends in normal operation. Its end switches add about 0.1 % to its ratio, which the main divider settles after reset.
+While rst_n is low, a second divider of the same 33-unit ratio at 1/8 of the resistance is connected to vcm and vbus through small transmission gates, so the 10 pF and 4 pF filter capacitors charge about eight times faster. It is switched off at both ends in normal operation. Its two end units are shortened by the on-resistance of their switches, so its taps match the main divider at tt. The vbus gate is a minimum NMOS with a dummy of the same size on vbus, driven in antiphase, which takes back its channel charge at release. The PMOS half of that gate does not conduct at 0.6 V.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | vbus | 0.600 V | 0.540 V | 0.661 V |
 | vcm | 1.473 V | 1.325 V | 1.620 V |
-| bias supply current, ibias included | 13.6 µA | 13.0 µA | 14.6 µA |
+| bias supply current, ibias included, both modes | 11.8 µA | 11.5 µA | 12.3 µA |
 
 These figures are from the loops testbench. vbus follows the supply, so it reaches 0.54 V at 1.62 V and 0.66 V at 1.98 V.
 
-## Wake-up time not measured
+## Wake-up
 
-No transient of the wake-up divider has been run, so the wake-up time at tt, slow and fast is not stated. The time constants of the main divider are about 1.5 µs on vcm and 0.9 µs on vbus, and those of the wake-up divider are about 0.2 µs and 0.1 µs.
+A transient of bias alone was run at each corner: the supply ramps from 0 to vdd in 200 ns, the bench pushes 10 µA into ibias, rst_n is held low for 4 µs and then raised, and the run continues to 30 µs. The final values are those at 30 µs, with the main divider alone. Times are from the start of the supply ramp. These are scratch runs, not a project testbench.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vcm within 0.05 % of final, rst_n low | 1.97 µs | 2.98 µs | 1.58 µs |
+| vbus within 0.05 % of final, rst_n low | 2.02 µs | 3.09 µs | not reached, −0.11 % |
+| vbus within 0.05 % of final, rst_n raised at 4 µs | stays within | stays within | 7.3 µs |
+| step of vcm at the release of rst_n | +0.002 % | +0.001 % | +0.003 % |
+| step of vbus at the release of rst_n | +0.012 % | +0.011 % | +0.010 % |
+| extra supply current while rst_n is low | 13.7 µA | 11.2 µA | 16.9 µA |
+
+At the fast corner the wake-up divider holds vbus 0.11 % below the main divider, although the switch resistances are compensated. The cause has not been isolated. The main divider then settles vbus within 3.3 µs of the release, well inside the reset time that the testbenches hold (8 µs in slow mode, 15 µs in fast mode).
+
+### Wake-up divider errors
+
+The first wake-up run (same transient, cell as first drawn) held vcm 0.096 % low at tt, 0.112 % at slow and 0.109 % at fast, so vcm never came within 0.05 % before release and needed about 1 µs more after it. The end switches of W = 20 and 10 µm add about 150 Ω and 70 Ω to a divider of 124 kΩ, which pulls the vcm tap down more than the vbus tap. Switches four times wider cut the error at tt to 0.024 %, but at ff, 85 °C their leakage in normal operation moved vbus by +0.14 %, so the switch widths were kept and the end units shortened instead. The vbus gate of W = 1 µm stepped vbus by −0.037 % at tt and −0.051 % at fast at the release, which the minimum gate and its dummy reduce to about +0.01 %.
