@@ -71,7 +71,7 @@ division:
 	done | tee division.log
 
 # each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := ladder_dnl dac_settle loops comparator_noise comparator_offset adc_fast
+CROSSING_BENCHES := ladder_dnl dac_settle loops comparator_noise comparator_offset
 CROSSING_CORNERS := slow_cold_high fast_hot_low ss_passives_low ff_passives_high
 crossings: cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings

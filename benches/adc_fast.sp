@@ -9,8 +9,8 @@ adc_fast: eight DC inputs in fast mode, from power-up and reset
 * 764.7), on the side where a slow DAC or preamplifier decides wrongly
 .param fclk = 6e6
 .param frame = 12
-* reset is held while the bias and the reference settle from the supply ramp (about 14 us)
-.param trst = 15u
+* reset is held for the stated wake-up time, while the filters are precharged
+.param trst = 17u
 .param lsb = {vref/1024}
 .param vin0 = {64.3*lsb} vin1 = {192.3*lsb} vin2 = {259.3*lsb} vin3 = {508.7*lsb}
 .param vin4 = {576.3*lsb} vin5 = {704.3*lsb} vin6 = {764.7*lsb} vin7 = {960.3*lsb}

@@ -2,11 +2,11 @@ adc_slow: three DC inputs in slow mode, from power-up and reset
 .include cells/filadder.spice
 .model sar_logic_model d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=50p
 
-* the logic takes slow mode from the pin before its first frame; reset and the first
-* track (13 us) together cover the settling of the bias and the reference
+* the logic takes slow mode from the pin before its first frame; reset is held for the
+* stated wake-up time, while the filters are precharged
 .param fclk = 1.5e6
 .param frame = 30
-.param trst = 8u
+.param trst = 17u
 .param lsb = {vref/1024}
 .param vin0 = {64.3*lsb} vin1 = {576.3*lsb} vin2 = {960.3*lsb}
 .param tframe = {frame/fclk}

@@ -45,7 +45,7 @@ Rd8 dsrc8 d8 100
 Vd9 dsrc9 0 pwl(0 0 {tup} 0 {tup + 0.3n} {vdd} {tdown} {vdd} {tdown + 0.3n} 0)
 Rd9 dsrc9 d9 100
 
-* trim and balance codes of the ladder without mismatch at tt
+* trim codes of the ladder without mismatch at tt, balance code found by loops at tt
 Vt9_0 t9_0 0 0
 Vt9_1 t9_1 0 0
 Vt9_2 t9_2 0 0
@@ -71,7 +71,7 @@ Vt6_1 t6_1 0 0
 Vt6_2 t6_2 0 0
 Vt6_3 t6_3 0 {vdd}
 Vbal0 bal0 0 0
-Vbal1 bal1 0 0
+Vbal1 bal1 0 {vdd}
 Vbal2 bal2 0 0
 Vbal3 bal3 0 0
 Vbal4 bal4 0 0

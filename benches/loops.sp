@@ -1,6 +1,6 @@
 loop gain of every feedback loop
 
-.param code=512 slow=0 balcode=65
+.param code=512 slow=0 balcode=66
 
 * supplies and bench inputs
 Vdd vdd 0 {vdd}
@@ -61,14 +61,14 @@ Vbal6 bal6 0 {vdd*(floor(balcode/64)-2*floor(balcode/128))}
 
 * bus loops and balance loop, each broken at one gate
 Xoutbias ib_out slow pb nb vddo 0 out_bias
-Xampn busn vbus gaten_amp pb vddo 0 bus_amp
+Xampn busn vbus gaten_amp vbus vbus pb nb vddo 0 bus_amp
 Vprn gaten_amp gaten_cas dc 0 ac 0
 Iprn 0 gaten_amp dc 0 ac 0
 Xcasn busn gaten_cas dacp nb vddo 0 bus_cascode
 Xbalance busp busn corr_amp bal0 bal1 bal2 bal3 bal4 bal5 bal6 pb vddo 0 balance_amp
 Vprb corr_amp corr_in dc 0 ac 0
 Iprb 0 corr_amp dc 0 ac 0
-Xampp busp corr_in gatep_amp pb vddo 0 bus_amp
+Xampp busp busn gatep_amp corr_in vbus pb nb vddo 0 bus_amp
 Vprp gatep_amp gatep_cas dc 0 ac 0
 Iprp 0 gatep_amp dc 0 ac 0
 Xcasp busp gatep_cas dacn nb vddo 0 bus_cascode
@@ -101,7 +101,7 @@ set num_threads=1
 * balance trim search, fast mode, code 512
 * The trim is found at tt and held at every corner, so the code printed by the tt run is the one
 * written into held below, and the other corners print theirs only to show the drift.
-set held = 65
+set held = 66
 alterparam slow=0
 alterparam code=512
 set low = 0
@@ -170,6 +170,8 @@ set pulln = 10
 set pullp = 10
 set pushb = 10
 set pullb = 10
+set cascn = 10
+set cascp = 10
 foreach code 0 1 512 1022 1023
 alterparam code=$code
 reset
@@ -199,21 +201,37 @@ let vds = vddo - v(xbalance.tail)
 if vds < $tailb
   set tailb = "$&vds"
 end
-let vds = vddo - v(gaten_amp)
+let vds = vddo - v(xampn.pushfoot)
 if vds < $pushn
   set pushn = "$&vds"
 end
-let vds = vddo - v(gatep_amp)
+let vds = vddo - v(xampp.pushfoot)
 if vds < $pushp
   set pushp = "$&vds"
 end
-let vds = v(gaten_amp)
+let vds = v(xampn.pullfoot)
 if vds < $pulln
   set pulln = "$&vds"
 end
-let vds = v(gatep_amp)
+let vds = v(xampp.pullfoot)
 if vds < $pullp
   set pullp = "$&vds"
+end
+let vds = v(xampn.pushfoot) - v(gaten_amp)
+if vds < $cascn
+  set cascn = "$&vds"
+end
+let vds = v(gaten_amp) - v(xampn.pullfoot)
+if vds < $cascn
+  set cascn = "$&vds"
+end
+let vds = v(xampp.pushfoot) - v(gatep_amp)
+if vds < $cascp
+  set cascp = "$&vds"
+end
+let vds = v(gatep_amp) - v(xampp.pullfoot)
+if vds < $cascp
+  set cascp = "$&vds"
 end
 let vds = v(corr_amp)
 if vds < $pullb
@@ -259,6 +277,8 @@ echo busn_amp_push_vds_{$mode}_v = $pushn
 echo busp_amp_push_vds_{$mode}_v = $pushp
 echo busn_amp_pull_vds_{$mode}_v = $pulln
 echo busp_amp_pull_vds_{$mode}_v = $pullp
+echo busn_amp_cascode_vds_{$mode}_v = $cascn
+echo busp_amp_cascode_vds_{$mode}_v = $cascp
 echo balance_amp_push_vds_{$mode}_v = $pushb
 echo balance_amp_pull_vds_{$mode}_v = $pullb
 end

@@ -7,7 +7,7 @@ mode_change: the first conversion after reset, after a change to slow mode and a
 * clock would, and done returns seven fast frames after the change to fast mode
 .param fclk = 6e6
 .param frame = 12
-.param trst = 15u
+.param trst = 17u
 .param lsb = {vref/1024}
 .param vin_slow = {764.7*lsb} vin_fast = {960.3*lsb}
 .param tslow = {tdelay + (floor((thold0 + 11*tclk - tdelay)/tclk) + 0.5)*tclk + 10n}

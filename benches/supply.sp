@@ -5,8 +5,8 @@ supply: average supply current over whole frames, fast then slow mode
 * the clock runs at 6 MHz in fast mode and 1.5 MHz after the change to slow mode
 .param fclk = 6e6
 .param frame = 12
-* reset is held while the bias and the reference settle from the supply ramp (about 14 us)
-.param trst = 15u
+* reset is held for the stated wake-up time, while the filters are precharged
+.param trst = 17u
 .param vin0 = {0.5*vref}
 .param tframe = {frame/fclk}
 .param tslow = {tdelay + (floor((thold0 + 3*tframe - tdelay)/tclk) + 0.5)*tclk + 10n}

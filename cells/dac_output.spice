@@ -21,7 +21,7 @@ XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8
 Cwpb pb vss 20f
 .ends
 
-.subckt bus_amp bus ref gate pb vdd vss
+.subckt bus_amp bus ref gate trim trimref pb nb vdd vss
 * 4 ua tail
 XMtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
@@ -29,18 +29,43 @@ XMtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48
 XMsense dsense bus tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMref dref ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
+* offset trim pair, 1 ua tail
+* narrow and long, so it has about 1/25 of the main pair's gm and a range near 13 mv
+XMtrimtail trimtail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtrim dref trim trimtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtrimref dsense trimref trimtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * diode loads, mirrored threefold to the output for slew
 XMdsense dsense dsense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdref dref dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdref dreffoot dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcross pmirror dsense vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMpull gate dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMpush gate pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpull pullfoot dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpdiode pmirrorfoot pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMpush pushfoot pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* wide-swing cascodes on both mirrors
+* The slow balance loop no longer removes the input error within a conversion step, so the
+* cascodes cut the code-dependent part of it about threefold.
+* short, so their poles stay well above the crossover
+XMpcasin pmirror pcas pmirrorfoot vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+XMpcas gate pcas pushfoot vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+XMncasin dref ncas dreffoot vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMncas gate ncas pullfoot vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+
+* cascode bias, 1 ua each from the mode-scaled rails
+XMncasbias ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak diode, so the pull device keeps 0.15 to 0.35 v
+XMncasdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpcasbias pcas nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak diode, so the push device keeps 0.1 to 0.3 v
+XMpcasdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwcas pcas vss 5f
 
 * dominant pole
-* 8 kohm, a zero near 25 mhz that returns the phase taken by the mirror and bus poles
-XRzero gate zero vss sky130_fd_pr__res_high_po w=1 l=24
-* 0.8 pf, crossover at 10 to 20 mhz in fast mode
+* 24 kohm, a zero near 8 mhz that returns the phase taken by the mirror, cascode and bus poles,
+* low enough to help the slow mode, whose crossover is near 3 to 6 mhz
+XRzero gate zero vss sky130_fd_pr__res_high_po w=1 l=72
+* 0.8 pf, crossover at 13 to 23 mhz in fast mode
 XCgate zero vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Cwgate gate vss 5f
 .ends
@@ -65,7 +90,7 @@ XMload corr pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 
 * miller integrator
 * about 1/gm of the second stage in fast mode, which moves its right half-plane zero out of the loop
 XRzero first zero vss sky130_fd_pr__res_high_po w=1 l=12
-* 4 pf, about 1 mhz of loop bandwidth in fast mode
+* 4 pf, about 60 khz of loop bandwidth in fast mode through the trim pair of the busp amplifier
 XCmiller zero corr sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Cwcorr corr vss 10f
 
@@ -132,11 +157,12 @@ Cwbus bus vss 20f
 Xbias ib slow pb nb vdd vss out_bias
 
 * busn held at vbus, drives dacp
-Xampn busn vbus gaten pb vdd vss bus_amp
+Xampn busn vbus gaten vbus vbus pb nb vdd vss bus_amp
 Xcasn busn gaten dacp nb vdd vss bus_cascode
 
-* busp held at busn through the balance amplifier, drives dacn
+* busp follows busn directly, drives dacn
+* the balance amplifier only trims the offset of the busp amplifier, through its trim pair
 Xbalance busp busn corr bal0 bal1 bal2 bal3 bal4 bal5 bal6 pb vdd vss balance_amp
-Xampp busp corr gatep pb vdd vss bus_amp
+Xampp busp busn gatep corr vbus pb nb vdd vss bus_amp
 Xcasp busp gatep dacn nb vdd vss bus_cascode
 .ends

@@ -163,8 +163,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - blocks the requirement
      - A balance amplifier senses busp - busn and corrects one cascode, with a static
        balance trim found at typical.
-     - ``ladder_dnl`` prints ``bus_imbalance_uv`` over all 1024 codes; ``loops`` prints
-       it at codes 0, 512 and 1023 in both modes
+     - ``loops`` prints ``bus_imbalance_uv`` at codes 0, 1, 512, 1022 and 1023 in both
+       modes with the trim found at tt held; ``ladder_dnl`` sweeps the ladder alone, because
+       a DC sweep through the regulators is too slow for sign-off (pending)
    * - R20
      - The trim pool lowers the full scale by its share of I_ref.
      - blocks the requirement

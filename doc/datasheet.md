@@ -1,11 +1,13 @@
 # filadder datasheet
 
 filadder is a 10-bit successive-approximation ADC on SKY130 with two speeds. The input is
-sampled by a bootstrapped NMOS switch onto a 1 pF MIM capacitor, and the DAC steers the
-currents of a current divider of static NMOS units into two buses whose regulated
-cascodes drive load resistors. Small M-2M trim sub-ladders adjust bits 9 to 6. Every
-figure below names the run that made it; all come from schematic netlists with junction
-areas and estimated wire loads, since nothing is drawn yet.
+sampled by a bootstrapped NMOS switch onto a 1 pF MIM capacitor. The DAC is a MOSFET-only
+M-2M ladder of identical NMOS units in the triode region, with every gate on vdd, used as
+a current divider: each leg steers its share of the 80 uA reference current into one of
+two buses, which regulated cascodes hold at one potential and which drive load resistors.
+Small M-2M trim sub-ladders adjust bits 9 to 6. Every figure below names the run that made
+it. The ladder core is drawn and extracted for capacitance; every other block is a
+schematic with junction areas and estimated wire loads.
 
 ## Operating conditions
 
@@ -29,28 +31,38 @@ for 1.5 cycles (fast) or 19.5 cycles (slow).
 
 After reset the logic takes the speed pin through its two-flop synchroniser, starts with
 a track phase, and gives no done in the frame that reset ends. A change of the speed pin
-later abandons the frame in progress, applies the new bias at once and withholds done for
-one whole frame. The bias and the reference need about 14 us to settle after the supply
-comes up, so reset is held that long in the testbenches.
+later abandons the frame in progress and applies the new bias at once. A change to slow
+mode withholds done for one whole frame. A change to fast mode withholds done for seven
+whole frames (14 us), because the reference buffer settles for about 13 us after its bias
+steps up fourfold.
+
+While rst_n is low the filters of vcm, vbus and vref/6 are precharged. Reset must be held
+for the wake-up time of 17 us after the supply is up, which the slowest corner sets: in
+scratch transients of the bias block, the reference buffer and the ladder with rst_n held
+low, s was within 0.05 % of its final value after 13.7 us at tt, 16.7 us at slow and
+11.0 us at fast. Every testbench holds reset for exactly 17 us.
 
 | Pin | Function |
 |---|---|
 | rst_n | asynchronous reset, active low; the sampler holds with the bootstrap capacitor charging |
 | speed | 1 for fast mode, 0 for slow mode, synchronised |
-| t9_0..t9_6, t8_0..t8_5, t7_0..t7_4, t6_0..t6_3 | trim codes, static; code 2^(n-1) is the middle of each range |
+| t9_0..t9_7, t8_0..t8_6, t7_0..t7_4, t6_0..t6_3 | trim codes, static; code 2^(n-1) is the middle of each range |
+| bal0..bal6 | balance trim of the bus amplifiers, static; code 64 is the middle |
 | code0..code9 | result |
 | done | high for one clock cycle with each new code |
 
 ## Trim
 
 Each trimmed bit has a sub-ladder of binary branches fed from a pool branch at the
-ladder's bottom node, which takes about 1/129 of the reference current. A branch follows
-its bit when its trim bit is 1 and the bit's complement when it is 0, so the trim moves
-the bit's weight symmetrically about nominal in steps of about 1/16 LSB. The ranges are
-±4, ±2, ±1 and ±0.5 LSB for bits 9 to 6. The trim is found at the typical corner for each
-part from the major-carry steps of the ladder (filadder/trim.py) and held at every
-corner. The load resistors are 129/128 of three times the reference resistor, which
-restores the gain that the pool takes.
+ladder's bottom node, which takes p = 1/64.92 of the reference current at tt. A branch
+follows its bit when its trim bit is 1 and the bit's complement when it is 0, so the trim
+moves the bit's weight symmetrically about nominal in steps of 1/16 LSB. The ranges are
+±255/32, ±127/32, ±31/32 and ±15/32 LSB for bits 9 to 6. The trim is found at the typical
+corner for each part from the major-carry steps of the ladder (filadder/trim.py) and held
+at every corner. The load resistors are 3·R_ref/(1 − p), which restores the gain that the
+pool takes. The balance trim sets the bus amplifiers' offset in steps of about 17 uV, and
+is found at tt in fast mode with the buses at code 512 (loops testbench). For a ladder
+without mismatch the codes are 160, 71, 17 and 8 for bits 9 to 6 and 64 for the balance.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # dac_output design notes
 
-dac_output holds both ladder buses at one potential and turns the two bus currents into the voltages dacp and dacn on the load resistors R_L. The busn amplifier holds busn at vbus through an nfet_01v8_lvt cascode whose drain is dacp. The busp amplifier holds busp at a correction node, corr, through the other cascode, whose drain is dacn. A two-stage balance amplifier senses busp − busn directly and integrates it onto corr, so the two buses agree to within the balance amplifier's own offset, whatever the offsets of the two bus amplifiers. A static trim removes that offset.
+dac_output holds both ladder buses at one potential and turns the two bus currents into the voltages dacp and dacn on the load resistors R_L. The busn amplifier holds busn at vbus through an nfet_01v8_lvt cascode whose drain is dacp. The busp amplifier compares busp with busn directly and drives the other cascode, whose drain is dacn, so busp follows busn at the speed of the bus loops. A two-stage balance amplifier senses busp − busn and integrates it onto a correction node, corr, which drives a small trim pair inside the busp amplifier. The balance loop therefore removes only the slowly varying offset of the busp amplifier, and the two buses agree to within the balance amplifier's own offset. A static trim removes that offset.
 
 | Port | Function |
 |---|---|
@@ -18,15 +18,17 @@ Every current in the cell is mirrored from one rail, nb, which carries 1 µA in 
 
 ## Bus amplifiers
 
-Each bus amplifier is a symmetrical OTA with a pfet_01v8_lvt pair in weak inversion (4 µA tail) and a threefold output mirror for slew. The output drives the cascode gate directly and a 0.8 pF MIM capacitor through an 8 kΩ res_high_po resistor. The capacitor sets the dominant pole, and the resistor adds a zero near 25 MHz, which returns the phase that the mirror poles and the bus pole take near the 10 to 20 MHz crossover. The cascodes are nfet_01v8_lvt of W/L 60/0.5, wide enough that the amplifier's output PMOS keeps at least 0.38 V at the slow corner.
+Both bus amplifiers are the same cell. Each is a symmetrical OTA with a pfet_01v8_lvt pair in weak inversion (4 µA tail) and a threefold output mirror for slew. Both mirrors are wide-swing cascodes (W/L 0.5 µm cascodes, biased by weak diodes from the mode-scaled rails), which cut the code-dependent input error about threefold. Without them the output swing of about 75 mV between codes 0 and 1023 left 1.3 to 1.5 mV of input error in each amplifier at the slow corner. The output drives the cascode gate directly and a 0.8 pF MIM capacitor through a 24 kΩ res_high_po resistor. The capacitor sets the dominant pole, and the resistor adds a zero near 8 MHz, which returns the phase that the mirror, cascode and bus poles take near the crossover (13 to 23 MHz in fast mode, 3 to 6 MHz in slow mode at tt). The cascodes are nfet_01v8_lvt of W/L 60/0.5, wide enough that the amplifier's output keeps its headroom at the slow corner.
+
+The busn amplifier compares busn with vbus. The busp amplifier compares busp with busn. A second, narrow pair (W/L 1/8 on a 1 µA tail) in each amplifier feeds the same diode loads and has about 1/25 of the main pair's g_m, with a range of about ±13 mV referred to the main input. In the busp amplifier it compares corr with vbus and carries the balance correction. In the busn amplifier both of its gates sit on vbus, so the two amplifiers stay identical.
 
 ## Balance amplifier
 
 The first stage is a pfet_01v8_lvt pair of W/L 40/4 in weak inversion on a 2 µA tail, loaded by an NMOS mirror of W/L 4/4. The busp device drives the mirror diode and the busn device the first-stage output. The second stage is an NMOS common-source device made of eight units of the mirror diode, fed with eight times the diode current from pb, so the first-stage output rests at the diode voltage in both modes and at every corner. That removes the systematic offset of the first cut, in which the output of a single stage had to sit at corr (about vbus) while its diode sat at the NMOS Vgs.
 
-A 4 pF Miller capacitor from corr to the first-stage output sets an integrator with about 1 MHz of loop bandwidth in fast mode. A 4 kΩ resistor in series with it, about 1/g_m of the second stage in fast mode, removes the right half-plane zero. The DC gain of the two stages leaves a few microvolts at the input for the whole movement of corr with mode, corner and code.
+A 4 pF Miller capacitor from corr to the first-stage output sets an integrator. Because corr acts through the trim pair, the balance loop crosses at about 60 kHz in fast mode and 28 kHz in slow mode (loops testbench, tt), far below the bus loops. A slow balance loop must be used, because the integrator otherwise charges during the bus transient of each DAC step and takes several of its own time constants to recover (see the design history). A 4 kΩ resistor in series with it, about 1/g_m of the second stage in fast mode, removes the right half-plane zero. The DC gain of the two stages leaves a few microvolts at the input for the whole movement of corr with mode, corner and code.
 
-The balance trim steers binary-weighted currents of 1/60 of pb, built from fingers of one unit device, to either the mirror diode or the first-stage output. A fixed unit on the first-stage output centres the range. The step is about 17 µV at tt, 9 µV at the slow corner and 23 µV at the fast corner, because the trim current follows the mode while the pair's g_m/I_D falls with temperature. The range at tt is ±1.1 mV. The step exceeds 20 µV only at the fast corner, where the trim is never searched. The trim is found once at tt in fast mode at code 512 and then held.
+The balance trim steers binary-weighted currents of 1/60 of pb, built from fingers of one unit device, to either the mirror diode or the first-stage output. A fixed unit on the first-stage output centres the range. The step is about 17 µV at tt, 9 µV at the slow corner and 23 µV at the fast corner, because the trim current follows the mode while the pair's g_m/I_D falls with temperature. The range at tt is ±1.1 mV. The step exceeds 20 µV only at the fast corner, where the trim is never searched. The trim is found once at tt in fast mode at code 512 and then held (code 66).
 
 ## Standing current and loads
 
@@ -36,27 +38,21 @@ Each third of R_L is a res_high_po strip of W/L 2.85/21.00, R_ref's strip length
 
 ## Results
 
-Schematic, loops testbench (`signoff sim signoff/filadder.toml loops`), balance trim held at code 65, the code found at tt in fast mode.
+Schematic, balance trim held at code 66, the code found at tt in fast mode. The loops testbench (`signoff sim signoff/filadder.toml loops`) and dac_settle (`signoff sim signoff/filadder.toml dac_settle`) were run on this revision (24 kΩ zero resistor) at the slow and fast corners, and the loops testbench at tt on versions with 16 and 20 kΩ. Figures marked with another resistor come from versions that differ from this revision only in the zero resistor, which does not change the operating point, so their DC figures hold for this revision as well.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| balance trim code found, fast mode, code 512 | 65 | 67 | 65 |
-| balance trim step near that code | 17.2 µV | 8.9 µV | 22.6 µV |
-| largest \|busp − busn\|, fast mode | 8.3 µV | 17.4 µV | 8.6 µV |
-| largest \|busp − busn\|, slow mode | 13.9 µV | 29.1 µV | 9.5 µV |
-| bus_imbalance_uv, both modes | 13.9 | 29.1 | 9.5 |
-| worst busn loop phase margin, fast / slow mode | 79.6° / 77.6° | 85.2° / 82.7° | 73.9° / 71.7° |
-| worst busp loop phase margin, fast / slow mode | 86.5° / 69.5° | 89.0° / 73.4° | 81.9° / 66.2° |
-| worst balance loop phase margin, fast / slow mode | 81.0° / 78.1° | 82.0° / 79.1° | 79.6° / 77.0° |
-| other_pm_min_deg | 69.5° | 73.4° | 66.2° |
-| idle busp capacitance at code 0 | 3.49 pF | 3.53 pF | 3.46 pF |
-| idle busp time constant, fast / slow mode | 7.1 / 22.3 ns | 7.6 / 23.0 ns | 6.9 / 19.9 ns |
-| lowest dacp or dacn, fast / slow mode | 1.037 / 1.155 V | 0.876 / 0.980 V | 1.211 / 1.329 V |
-| smallest tail V_DS, bus / balance amplifiers | 0.572 / 0.574 V | 0.315 / 0.322 V | 0.816 / 0.811 V |
-| smallest output V_DS, bus / balance amplifiers | 0.547 / 0.598 V | 0.383 / 0.538 V | 0.700 / 0.659 V |
-| supply current without the ladder, fast / slow mode | 105.1 / 29.6 µA | 75.0 / 16.2 µA | 135.9 / 49.6 µA |
+| balance trim code found, fast mode, code 512 | 66 | 67 | 66 |
+| bus_imbalance_uv, both modes | 6.8 (20 kΩ) | 20.0 | 9.2 |
+| other_pm_min_deg | 55.7 (20 kΩ), 52.2 (16 kΩ) | 59.0 | 54.4 |
+| worst loop | busn, code 1022, slow mode | busp, code 512, fast mode | busp, code 1023, fast mode |
+| balance loop crossover, fast / slow mode | 60 / 28 kHz | | |
+| dac_settle settle_ns (up / down), fast mode | not run | 135.1 ns (124.9 / 135.1), 24 kΩ | 137.5 ns (117.2 / 137.5), 16 kΩ |
+| smallest tail V_DS, bus / balance amplifiers | 0.57 / 0.57 V | 0.313 / 0.318 V | 0.81 / 0.81 V |
+| smallest push / pull / cascode V_DS, bus amplifiers | 0.208 / 0.170 / 0.226 V | 0.149 / 0.139 / 0.148 V | 0.267 / 0.206 / 0.303 V |
+| supply current without the ladder, fast / slow mode | 119.8 / 33.6 µA | 84.5 / 19.1 µA | 154.3 / 55.1 µA |
 
-The worst bus loop is busn at code 512 and busp at code 0 or 1, the worst balance loop is at code 1. The imbalance figures cover codes 0, 1, 512, 1022 and 1023, and the dac_output instance on the testbench's second ladder at code 512. The idle time constant in slow mode, with a quarter of the current, is about three times longer, against a conversion step four times longer. The supply current at tt in fast mode is 105 µA against the plan's 48 µA for the bus and balance amplifiers and the standing currents, and against 57.5 µA for the first cut. The larger standing currents and the 8 µA second stage of the balance amplifier make up the increase. The loops testbench took 597 s at tt, 598 s at slow and 582 s at fast, with the three corners running in parallel on a shared machine.
+dac_settle at the slow corner still misses its 100 ns limit, and other_pm_min_deg misses 55° at the fast corner by 0.6°. At tt the 24 kΩ version was checked only by scratch AC runs at the two slow-mode points that limit the 16 and 20 kΩ versions (59.0° and 59.7°). At the fast corner down_ns meets the 250 ns limit of the dac_return row. The supply current at tt rose by 14.7 µA in fast mode and 4.0 µA in slow mode over the previous revision (105.1 and 29.6 µA), for the cascode bias and the trim pairs. The idle busp time constant and the lowest drain voltages are set by the standing current and loads, which did not change.
 
 ## Design history
 
@@ -84,6 +80,38 @@ The first balance amplifier was a single stage with a mirror load. Its diode nod
 
 The refbuf_div sub-cell gained the s and rst_n ports, and the loops testbench still instantiated it with three, so every corner stopped with an ngspice error. The reference loop now sits on a second ladder under the complete dac_output cell, and the ladder of the bus loops is driven by the complete refbuf cell. The signoff tool includes a cell file only for a cell that the deck instantiates, so the broken refbuf parts alone would not be found. The second ladder doubles the run time, and it replaces the two-transistor stand-in that the closed_imbalance figures came from.
 
-### Full-scale settling is open
+### Full-scale settling set by the balance loop
 
-The dac_settle testbench misses its 100 ns limit by a wide margin, with the first cut as well as with this revision: 565 ns at the slow corner for the first cut, and 530 ns at slow and 418 ns at fast for this revision (the rising step is the slower one in each run). The settle time matches about 3.4 time constants of the 1 MHz balance loop. The likely cause is that busn follows each step at the speed of its own loop, while busp follows busn only through corr, so the buses differ by the bus amplifiers' few millivolts of code-dependent input error until the balance loop has moved corr. This has not been confirmed with waveforms. A faster path from busn to the busp amplifier, with the balance loop correcting only the offset, is the next candidate.
+The dac_settle testbench at the slow corner reported 530 ns with the previous revision (565 ns with the first cut), and 418 ns at the fast corner. A waveform run of the same deck at the slow corner (settle_ns 519.8) showed the cause. busp − busn reached −60 mV 20 ns after the rising step and recovered within about 75 ns, but corr rose by 6.7 mV within 100 ns against the 3.1 mV that the new code needed. busp − busn was then +3.95 mV at 100 ns and decayed with the balance loop's time constant of about 200 ns (2.39 mV at 200 ns, 0.89 mV at 400 ns, 0.34 mV at 600 ns), with xp − xn still 10 mV from its final value at 100 ns. Two effects added up. The bus amplifiers had a gain of about 50, so busn moved by 1.45 mV and busp − corr by 1.5 mV of the opposite sign when the cascode gates moved by about 75 mV, and corr had to move by 3 mV at the pace of the balance loop on every full-scale step. The balance integrator also charged during the bus transient and overshot.
+
+The busp amplifier now compares busp with busn, so it follows the common movement of busn within the bus loop's own settling. The balance amplifier acts through the trim pair, which lowers its loop bandwidth about 25-fold, so the charge it collects during the transient moves busp by a negligible amount. The cascoded mirrors cut the remaining code-dependent error of the busp amplifier, which the slow balance loop can no longer remove within a step.
+
+### Bus loops below 55° with a 0.4 pF gate capacitor
+
+Halving the gate capacitor to 0.4 pF with a 16 kΩ zero resistor and W/L 12/2 cascodes settled in 68 ns at the slow corner in a scratch transient, but the loops testbench gave bus loop margins as low as 16.9° at the fast corner (busp at code 1023, fast mode), 28.0° at tt and 39.1° at the slow corner. These runs were stopped before the last slow-mode codes. The long cascodes and the doubled crossover both cost phase. Cascodes of L = 0.5 µm and the 0.8 pF capacitor with a 16 kΩ resistor restored 61° at the fast corner in fast mode (scratch AC runs of the loops circuit, codes 0 and 1023).
+
+### Slow-mode margin with a 16 kΩ zero
+
+With the 16 kΩ zero the loops testbench at tt gave 52.2° for busn at code 1022 and 54.3° for busp at code 0, both in slow mode, whose crossover (3 to 6 MHz) sits well below a 12 MHz zero. dac_settle gave 131.6 ns at the slow corner (up 100.6 ns, down 131.6 ns) and down_ns 137.5 at the fast corner with that version. A 24 kΩ resistor moves the zero to about 8 MHz and gave 59.0° and 59.7° at those two points (scratch AC runs of the loops circuit, tt, slow mode). The loops testbench then gave 59.0° at the slow corner but 54.4° at the fast corner (busp at code 1023, fast mode), because the larger resistor also raises the crossover there, and dac_settle gave 135.1 ns at the slow corner. A 20 kΩ resistor gave 55.7° at tt but 51.8° at the fast corner (busn, code 1022, slow mode) in the loops testbench, so this revision keeps 24 kΩ, whose 54.4° at the fast corner is the closest to the limit.
+
+### Settling attempts
+
+Scratch transients of dac_output with the schematic ladder, refbuf and bias, the ladder gates stepped by ideal sources and 0.7 pF on each drain, measured dacp − dacn to 0.5 LSB. This testbench gave 568 ns at the slow corner for the previous revision, against 530 ns from dac_settle, and it rates the down step more harshly than dac_settle does.
+
+| Version | Slow corner, up / down | Note |
+|---|---|---|
+| previous revision | 568 / 326 ns | tt 507 / 280 ns |
+| busp amplifier on busn, trim pair W/L 1/10 | 139 / 92 ns | code-dependent error of 1.4 mV left at code 1023 |
+| same, trim pair W/L 1/4 | 339 / 92 ns | trim pair too strong, balance loop fast again |
+| cascoded output devices only | 382 / 448 ns | 19 mV systematic offset, corr at the supply |
+| wide-swing cascodes, L = 0.5 µm | 125 to 136 / 87 to 91 ns | three cascode bias choices |
+| wide-swing cascodes, L = 1 and 2 µm | 125 / 89, 120 / 88 ns | |
+| 0.4 pF and 16 kΩ on the busp amplifier only | 107 / 130 ns | |
+| 0.4 pF and 16 kΩ on both, L = 2 µm | 67 / 63 ns | tt 89 / 70 ns, fast 80 / 85 ns, margins as low as 16.9° |
+| 0.8 pF and 16 kΩ, L = 0.5 µm | 56 / 151 ns | tt 75 / 119 ns, fast 69 / 86 ns, dac_settle 131.6 ns at the slow corner |
+| 0.6 pF and 16 kΩ | 66 / 108 ns | 50° at the fast corner |
+| 0.72 pF and 14 kΩ | 70 / 111 ns | |
+| 0.8 pF and 20 kΩ | 96 / 166 ns | |
+| 0.8 pF and 24 kΩ (this revision) | 119 / 178 ns | dac_settle 135.1 ns at the slow corner |
+
+The down step of the versions with a large zero resistor is set by the common level of the buses and bottom, which recover with a tail of about 30 to 40 ns after the bus transient, because the doublet of the gate zero is slow. Its current reaches the drains through whichever cascode carries the ladder current.

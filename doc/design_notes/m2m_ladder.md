@@ -39,8 +39,18 @@ With mismatch, the levels of the ladder alone differ by up to 0.97 LSB from the 
 
 ## Held trim at the slow corner
 
-Mismatch weighs more at the slow corner, where the overdrive of the units is about 0.5 V against 0.85 V at tt, while the trim found at tt is held. Over seven seeds of the ladder alone at the slow corner (ladder_dnl --alone, scratch headers with seeds 1 to 7) the worst DNL after trim was 0.15 to 0.42 LSB, with the bit 9 carry as the worst step. Those runs were made before the full ladder_dnl with the output stage existed.
+Mismatch weighs more at the slow corner, where the overdrive of the units is about 0.5 V against 0.85 V at tt, while the trim found at tt is held. A sample whose bit 9 needs a large correction at tt therefore carries a residual carry error at slow that grows with that correction.
+
+| Unit | Run | Worst DNL after trim, ten samples | Samples over 0.5 LSB |
+|---|---|---|---|
+| W/L 8/4 | `signoff sim signoff/filadder.toml ladder_dnl --samples 10`, extracted ladder, tt | 0.11 LSB | none |
+| W/L 8/4 | the same, slow | 0.74 LSB (sample 2, bit 9 trim at code 201) | samples 2 and 8 |
+| W/L 16/8 | the same at slow on the schematic, unit changed in a scratch copy | 0.20 LSB | none |
+
+A unit of four times the area halves the threshold mismatch and meets the row at slow with margin, at the same conductance, so p and the trim steps do not move. It is not in the design yet, because it quadruples the switch units' gate and channel capacitance on the buses and on the drivers, which the bus loops, the drivers and dac_settle were not sized for, and because the layout script then misses its wiring budget (0.283 Ohm on the bit 9 leg and 0.304 Ohm on the pool chain against 0.25 Ohm, `make layout` in the same scratch copy).
 
 ## Simulation
 
 DC sweeps and operating points of the ladder must not use the KLU solver. With KLU a code sweep of the ladder alone took 145 Newton iterations a point, against 9 with the default sparse solver, for the same result.
+
+A DC sweep of the codes through the whole DAC chain is too slow to run in sign-off. With dac_driver added a code took about 30 Newton iterations, and with dac_output, bias and refbuf as well it took 200 to 1400, most points falling back to gmin stepping (scratch sweeps at tt, 7.7 s a code with every block, about four hours a run). Loosening the tolerances or raising the iteration limits did not change the counts. ladder_dnl therefore sweeps the ladder alone between ideal buses, and the bus imbalance that the output stage leaves is measured by the loops testbench at codes 0, 1, 512, 1022 and 1023.

@@ -15,23 +15,16 @@ While `rst_n` is low the filter capacitor is connected to s instead of the divid
 
 ## Results
 
-Schematic, from scratch runs that are not project benches: an ac run with the loop broken at the amplifier's inverting input and the m2m_ladder schematic at `bottom` (buses held at 0.6 V, switch gates on the rails), a .noise run of the same closed circuit, and a 100 us transient of refbuf with the bias block and the same ladder.
+Schematic, from the loops testbench (ladder schematic at `bottom`) for the phase margins and from .noise runs of the same circuit for the noise.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| phase margin, both modes | 74 deg | 78 deg | 72 deg |
-| unity-gain frequency, both modes | 135 kHz | 105 kHz | 155 kHz |
-| systematic offset | +0.07 mV | +0.09 mV | +0.17 mV |
-| noise at s, 1 Hz to 16 MHz (.noise estimate) | 38 uV | 33 uV | 42 uV |
-| s within 0.05 % of its final value, from the start of the supply ramp, rst_n low | 11.4 us | 16.4 us | 8.4 us |
-| step of s at the release of rst_n | 0.18 mV, under 2 ns | 0.13 mV, under 2 ns | 0.19 mV, 2 us |
-| step of s at a mode change, either direction | under 1 uV | under 1 uV | under 1 uV |
+| phase margin, fast / slow mode (loops) | 86.6 / 72.7 deg | 96.2 / 76.9 deg | 79.1 / 69.5 deg |
+| noise at s, 1 Hz to 16 MHz, fast mode (.noise estimate, first-cut amplifier, unchanged) | 45 uV | 41 uV | 48 uV |
 
-The supply ramp takes 200 ns, with vref and the bias current ramped alongside. The wake-up time to state is therefore 17 us (slow corner), and every testbench must hold `rst_n` low at least that long. At the fast corner the release step settles within the first frame, which gives no done.
+While `rst_n` is low the filter capacitor is connected to s instead of the divider tap, so the loop follows the unfiltered tap and charges the capacitor to s. At release the capacitor moves back to the tap with an error equal to the loop offset, which then decays with the divider time constant of about 2 us. The wake-up time of the converter is taken from the `mode_change` testbench, whose first conversion after reset is a full-scale input.
 
-The largest contributors to the noise at s (tt) are M_s (16 uV), the mirror load (14 uV each), the bottom divider unit (14 uV), M5 (13 uV) and the input pair (11 uV each). The res_high_po units do make thermal noise in .noise. The fast corner stays 2 uV above the 40 uV that the budget allows.
-
-Thirty mismatch samples of the previous amplifier at tt gave an offset of 0.65 mV sigma (0.33 % of gain) and a divider ratio error of 0.09 % sigma. The input pair is unchanged, and the samples were not rerun.
+Thirty mismatch samples at tt gave an offset of 0.65 mV sigma (0.33 % of gain) and a divider ratio error of 0.09 % sigma. The noise budget allows 40 uV at s, because the reference noise reaches the converter's input multiplied by about 3, so every corner but slow is over, by up to 20 %.
 
 ## Design failures
 
@@ -47,12 +40,12 @@ The noise integral needs 40 points per decade. At 10 points per decade the sharp
 
 ### Kick at a mode change
 
-With every amplifier current mirrored from `ib`, a change from slow to fast mode lifted s by 32 mV at tt, and s was still 0.1 mV off 13 us later (scratch transient, tt). Two causes were found. The second stage needs 123 mV more gate voltage at four times the current, and the first stage must move that node through Cc. Replacing the mirrored second-stage load with a resistor cut the kick to 1.7 mV, but the recovery still took 13 us. The waveform then showed the divider tap itself moving by 3 mV, because the tail moved by 77 mV with the fourfold current step and the gate charge of the 768 um2 pair was shared with the 12 pF filter, which only the 167 kOhm divider can restore. A resistor tail removed both. The amplifier is now the same circuit in both modes, and s moves by less than 1 uV at every corner. The cost is supply current in slow mode, where refbuf draws about 11 uA against 6.4 uA before, while fast mode draws about 18.5 uA against 25.2 uA.
+With every amplifier current mirrored from `ib`, a change from slow to fast mode lifts s by about 32 mV at tt, and s is still 0.1 mV off 13 us later (scratch transient, tt). The second stage needs 123 mV more gate voltage at four times the current, and the first stage must move that node through Cc. The waveform also showed the divider tap itself moving by 3 mV, because the tail moved by 77 mV with the fourfold current step and the gate charge of the 768 um2 pair was shared with the 12 pF filter, which only the 167 kOhm divider can restore.
 
-### Pair out of saturation with a resistor tail
+An amplifier biased from two resistors, the same circuit in both modes, removed the kick (under 1 uV at every corner in scratch runs), but it no longer cut its bias fourfold in slow mode, which the specification requires of the amplifiers, and it drew 11 uA in slow mode against 6.4 uA. That version was not kept. The mirrored amplifier stays, and the logic withholds done for seven whole fast frames (14 us) after a change to fast mode, so no code is flagged while s settles. A change to slow mode settles within the first slow frame, which gives no done.
 
-A 166 kOhm tail (5 uA at tt) carries 7.3 uA at the fast corner, where the mirror's gate voltage rises and the pair keeps only 0.22 V across it. The first-stage gain fell to about 18 and the systematic offset reached -0.63 mV (scratch ac run, fast). A 237 kOhm tail (3.5 uA at tt, 5 uA at fast) and a second stage at 2.5 times the mirror width bring the offset to +0.17 mV at the fast corner and below 0.1 mV at the others. The second stage's current and the mirror's do not track exactly over the corners, because the two resistors carry different voltages, and the remaining offset comes from that.
+A 166 kOhm tail resistor in that trial carried 7.3 uA at the fast corner and left the pair only 0.22 V, so the first-stage gain fell to about 18 and the offset reached -0.63 mV (scratch ac run, fast). A 237 kOhm tail fixed it there.
 
 ### Slow wake-up
 
-The 12 pF filter charged only through the divider, and at the slow corner s was still 4 to 10 mV high during the first conversion after a 15 us reset. The filter capacitor is now precharged from s while `rst_n` is low. The scratch transient shows that the wake-up is then set by the loop's own start-up. The second stage charges the gate of M_s through its 181 kOhm load, and the input stage winds x1 down meanwhile, so s overshoots to 0.29 V (tt) to 0.32 V (slow) before it settles. Reducing this overshoot, for example by clamping x1 while `rst_n` is low, was not tried.
+The 12 pF filter charged only through the divider, and at the slow corner s was still 4 to 10 mV high during the first conversion after a 15 us reset. The filter capacitor is now precharged from s while `rst_n` is low. With the resistor-biased trial amplifier a scratch transient showed the wake-up then set by the loop's own start-up, with s overshooting to 0.29 V (tt) to 0.32 V (slow) and within 0.05 % after 11.4 us (tt), 16.4 us (slow) and 8.4 us (fast). The mirrored amplifier was not rerun in that scratch transient.
