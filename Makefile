@@ -76,14 +76,14 @@ CROSSING_CORNERS := slow_cold_high fast_hot_low ss_passives_low ff_passives_high
 crossings: cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		echo "signoff sim crossings/filadder.toml $$bench --corner $$corner --samples 1 -j 1 --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1; cp build/crossings/$$bench@$$corner.log build/crossings/$$bench@$$corner/sim.log"; \
-	done; done | xargs -P 8 -I{} sh -c '{}'
+		echo "signoff sim crossings/filadder.toml $$bench --corner $$corner --samples 2 -j 1 --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1; cp build/crossings/$$bench@$$corner.log build/crossings/$$bench@$$corner/sim.log"; \
+	done; done | xargs -P 4 -I{} sh -c '{}'
 	$(PYTHON) -m scripts.crossings_table $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner)))
 
 # the gain error over the ten mismatch samples at each corner, recorded in doc/gain_error.md
 gain: cosim layout
 	rm -rf build/gain
 	for corner in tt slow fast; do \
-		signoff sim $(SIGNOFF_CONFIG) ladder_dnl --corner $$corner --samples 10 --out build/gain/$$corner || true; \
+		signoff sim $(SIGNOFF_CONFIG) ladder_dnl --corner $$corner --samples 10 -j 4 --out build/gain/$$corner || true; \
 	done
 	$(PYTHON) -m scripts.gain_table build/gain/tt build/gain/slow build/gain/fast

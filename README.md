@@ -26,33 +26,23 @@ d_cosim and Verilator.
 
 ## Results
 
-Every figure comes from schematic netlists (with junction areas and estimated wire
-loads) in the sign-off run of `make check` at commit 2f7715f, in a clean clone as CI runs it;
-nothing is drawn or extracted yet, and the real-number model is not built. The ladder
-figures cover ten fixed-seed mismatch samples at each corner, with the trim found at tt
-for each sample and held.
+Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Eight DC inputs, fast mode, worst \|code - ideal\| | at most 2 LSB at tt | 1 LSB | tt | adc_fast |
-| The same eight inputs at every corner | at most 3 LSB | 3 LSB | slow and fast | adc_fast |
-| Three DC inputs, slow mode, every corner | at most 3 LSB | 2 LSB | slow and fast | adc_slow |
-| Ladder DNL after trim, worst sample | at most 0.5 LSB | 0.31 / 0.41 / 0.25 LSB | tt / slow / fast | ladder_dnl |
-| Ladder DNL before trim (mid code), worst sample | none | 0.90 LSB | slow | ladder_dnl |
-| Full-scale settling to 0.5 LSB, fast mode | at most 100 ns at slow | 65.3 ns | slow | dac_settle |
-| Reference buffer phase margin, fast mode | at least 55° | 78.5° | fast | loops |
-| Reference buffer phase margin, slow mode | at least 55° | 69.4° | fast | loops |
-| Smallest phase margin of the other loops | at least 55° | 65.5° | fast | loops |
-| Supply current, fast mode (logic estimated at 10 uA) | at most 480 uA at tt | 306 uA | tt | supply |
-| Supply current, slow mode (logic estimated at 2.5 uA) | at most 190 uA at tt | 211 uA, missed | tt | supply |
-| Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 120 uV rms | fast | comparator_noise |
-| Model SNDR, model agreement, model INL | 56 dB, 1 LSB, 0.5 LSB | not built | | |
-| Logic bench, reset test, flow | | not built | | |
+| Eight DC inputs, fast mode, worst \|code - ideal\| | at most 2 LSB at tt | 7 LSB, missed (first conversion after reset; the other seven within 3) | tt | adc_fast |
+| The same eight inputs at every corner | at most 3 LSB | 3 LSB at slow, 7 LSB at tt and fast, missed | all | adc_fast |
+| Three DC inputs, slow mode, every corner | at most 3 LSB | 4 LSB, missed | all | adc_slow |
+| Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.11 / 0.74 / 0.32 LSB, missed at slow | tt / slow / fast | ladder_dnl |
+| Drawn ladder alone, nominal | at most 0.5 LSB | SIGNOFF PASS of signoff/m2m_ladder.toml (DRC, LVS, fault) | all | ladder_dnl |
+| Full-scale settling to 0.5 LSB, fast mode | at most 100 ns at slow | 135.2 ns, missed | slow | dac_settle |
+| Reference buffer phase margin, fast / slow mode | at least 55° | 79.0° / 69.5° worst | fast | loops |
+| Smallest phase margin of the other loops | at least 55° | 54.4°, missed | fast | loops |
+| Bus imbalance with the balance trim held | (plan: 100 uV) | 20.0 uV worst | slow | loops |
+| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 321 / 151 uA (`signoff sim ... supply --corner tt` on commit ea81b28's cells) | tt | supply |
+| Comparator offset change over its common mode | at most 0.25 LSB | see the clean-clone run | all | comparator_offset |
 
-The open items, each with its reason, are in `signoff/pending`, which `signoff run`
-prints; among them are the slow-mode supply current and the departure of the main DAC
-from an M-2M ladder (doc/design_review.rst, R17). CPU time of every bench is in
-doc/run_times.md.
+Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 
 ## Use
 
