@@ -26,7 +26,7 @@ d_cosim and Verilator.
 
 ## Results
 
-Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
+Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -34,13 +34,17 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | The same eight inputs at every corner | at most 3 LSB | 3 LSB at slow, 7 LSB at tt and fast, missed | all | adc_fast |
 | Three DC inputs, slow mode, every corner | at most 3 LSB | 4 LSB, missed | all | adc_slow |
 | Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.11 / 0.74 / 0.32 LSB, missed at slow | tt / slow / fast | ladder_dnl |
-| Drawn ladder alone, nominal | at most 0.5 LSB | SIGNOFF PASS of signoff/m2m_ladder.toml (DRC, LVS, fault) | all | ladder_dnl |
+| Drawn ladder alone, nominal | at most 0.5 LSB | 0.027 / 0.057 / 0.035 LSB; DRC, LVS and the layout fault passed (`signoff run signoff/m2m_ladder.toml` in the working tree at commit ea81b28, SIGNOFF PASS) | tt / slow / fast | ladder_dnl |
 | Full-scale settling to 0.5 LSB, fast mode | at most 100 ns at slow | 135.2 ns, missed | slow | dac_settle |
+| Return to code 0, fast mode | at most 250 ns at fast | 133.0 ns | fast | dac_settle |
+| First full-scale conversion after the 17 us reset | at most 3 LSB | 5 LSB at fast, missed (2 at tt and slow) | all | mode_change |
+| First conversion after a change of mode | at most 3 LSB | 5 LSB at slow, 4 at tt, missed | all | mode_change |
 | Reference buffer phase margin, fast / slow mode | at least 55° | 79.0° / 69.5° worst | fast | loops |
 | Smallest phase margin of the other loops | at least 55° | 54.4°, missed | fast | loops |
 | Bus imbalance with the balance trim held | (plan: 100 uV) | 20.0 uV worst | slow | loops |
-| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 321 / 151 uA (`signoff sim ... supply --corner tt` on commit ea81b28's cells) | tt | supply |
-| Comparator offset change over its common mode | at most 0.25 LSB | see the clean-clone run | all | comparator_offset |
+| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 335.9 / 155.2 uA | tt | supply |
+| Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
+| Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 
