@@ -30,7 +30,11 @@ the branch moves, and the trim brings the same ladder to 0.06 LSB.
 
 ## Slow-mode supply current
 
-The slow-mode supply current is 211 uA at tt against 190 uA (supply bench). Only the
-comparator and refbuf bias are cut fourfold; the bus regulators of dac_output (about 70
-uA with their standing currents), the bias block and the ladder's 80 uA are not. This is
-open and listed in signoff/pending.
+The slow-mode supply current was 211 uA at tt against 190 uA (supply bench) while only the
+comparator and refbuf bias were cut fourfold. The bus and balance amplifiers of dac_output
+are now cut with them, and the supply bench read 155.2 uA in slow mode at tt (clean-clone
+sign-off run at commit 9dd7364).
+
+## First conversion depends on the time step
+
+adc_fast at tt was run twice on the circuits of commit 07604da, each alone on the machine: with the bench's maximum step of 1 ns it took 17 min and read code 71 for the first input (64.3 LSB) and 959 for 960.3 LSB; with a maximum step of 5 ns it took 12.5 min and read 67 and 957. The other six codes moved by at most 2 LSB. Because the first conversion's code moves with the step, the 1 ns step was kept, and the bench's error on the first conversion is partly a numerical one that is not yet understood.
