@@ -19,7 +19,8 @@ def verdicts_of(log):
     """[(row, verdict text)] from the row lines that signoff sim printed."""
     if not log.exists():
         return []
-    return [ROW.match(line).groups() for line in log.read_text().splitlines() if ROW.match(line)]
+    matches = (ROW.match(line) for line in log.read_text().splitlines())
+    return [match.groups() for match in matches if match]
 
 
 def commit():

@@ -118,4 +118,4 @@ The down step of the versions with a large zero resistor is set by the common le
 
 ### Phase margin against settling, 1.2 pF and 16 kΩ
 
-The crossings runs of this revision (doc/crossings.md) gave other_loops_pm of 42.6° at ff_passives_high, set by the busn loop at code 1023 in fast mode, which crossed at 34 MHz. The high resistors raise the gain above the zero, and with the cascode gate's own capacitance the zero resistor places a pole near the crossover. A retune to a 1.2 pF gate capacitor with a 16 kΩ zero resistor, with the balance trim reference lengthened to 17.5 µm (about 1/70 of pb), was run on the schematic in a scratch copy that was not committed. It gave other_loops_pm of 62.4°, 66.5° and 58.8° at tt, slow and fast and 70.1° at ff_passives_high, a balance trim step of 14.6 µV at tt and 19.4 µV at ff_passives_high, and a trim range of ±0.93 mV at tt. dac_settle rose to 190.9 ns at the slow corner and was 133.6 ns at the fast corner. The retune is not taken yet, because it trades 56 ns of settling at the slow corner and the trim range for the phase margin, and the conversion benches have not been run on it.
+The crossings runs of this revision (doc/crossings.md) gave other_loops_pm of 42.6° at ff_passives_high, set by the busn loop at code 1023 in fast mode, which crossed at 34 MHz. The high resistors raise the gain above the zero, and with the cascode gate's own capacitance the zero resistor places a pole near the crossover. A retune to a 1.2 pF gate capacitor with a 16 kΩ zero resistor, with the balance trim reference lengthened to 17.5 µm (about 1/70 of pb), was run on the schematic in a scratch copy that was not committed. It gave other_loops_pm of 62.4°, 66.5° and 58.8° at tt, slow and fast and 70.1° at ff_passives_high, a balance trim step of 14.6 µV at tt and 19.4 µV at ff_passives_high, and a trim range of about ±0.93 mV at tt (64 steps of 14.6 µV). dac_settle rose to 190.9 ns at the slow corner and was 133.6 ns at the fast corner. The retune is not taken yet, because it trades 56 ns of settling at the slow corner and the trim range for the phase margin, and the conversion benches have not been run on it.
