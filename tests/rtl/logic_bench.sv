@@ -1,0 +1,198 @@
+`timescale 1ns/1ps
+
+module logic_bench;
+
+    localparam real FastHalf = 250.0 / 3.0;
+    localparam real SlowHalf = 1000.0 / 3.0;
+    localparam int Segments = 40;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       speed = 1'b1;
+    real        vin = 0.0;
+    logic [9:0] d, code;
+    logic       sample, strobe_en, slow, done, cmp;
+    int         holds;
+
+    filadder_model converter (.*);
+
+    real        half_period = FastHalf;
+    integer     seed;
+    int         failures = 0;
+    int         codes_checked = 0;
+    int         frame_cycle = 0;
+    int         idle_cycles = 0;
+    int         to_slow = 0, to_fast = 0, resets_fast = 0, resets_slow = 0;
+
+    // the last held input and whether its conversion may raise done
+    bit         pending = 1'b0;
+    bit         pending_valid = 1'b0;
+    real        held = 0.0;
+    int         withheld = 0;
+
+    always #(half_period) clk = ~clk;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL %0.1f ns: %s", $realtime, what);
+    endtask
+
+    function automatic int random_below(input int limit);
+        return $unsigned($random(seed)) % limit;
+    endfunction
+
+    // the SAR search of the noise-free model: the same comparison, made bit by bit
+    function automatic int expected_code(input real value);
+        int result = 0;
+        int trial;
+        real level;
+        for (int k = 9; k >= 0; k--) begin
+            trial = result | (1 << k);
+            level = converter.level[trial];
+            if (value - level - converter.offset_at(converter.cm_span * level / converter.vref) >= 0.0)
+                result = trial;
+        end
+        return result;
+    endfunction
+
+    function automatic real random_input();
+        int choice = random_below(16);
+        if (choice == 0)
+            return 0.0;
+        if (choice == 1)
+            return converter.vref;
+        if (choice == 2)
+            return converter.level[random_below(1024)];
+        return -0.02 + (converter.vref + 0.04) * random_below(1 << 20) / real'(1 << 20);
+    endfunction
+
+    // a new input while the sampler tracks
+    always @(posedge sample)
+        vin = random_input();
+
+    // hold: the last input must have had its done if it was due one
+    always @(negedge sample) begin
+        if (rst_n === 1'b1) begin
+            if (pending && pending_valid)
+                fail($sformatf("no done for the input %.6f V held before", held));
+            held = vin;
+            pending = 1'b1;
+            pending_valid = withheld == 0;
+            if (withheld > 0)
+                withheld--;
+            frame_cycle = -1;
+            idle_cycles = 0;
+        end
+    end
+
+    always @(posedge clk) begin
+        frame_cycle++;
+        idle_cycles++;
+        if (idle_cycles > 100) begin
+            fail("no hold for 100 cycles");
+            $display("codes_checked = %0d", codes_checked);
+            $display("failures = %0d", failures);
+            $finish;
+        end
+    end
+
+    // done and the code, read in the middle of the cycle
+    always @(negedge clk) begin
+        if ($isunknown({d, sample, strobe_en, slow, code, done}))
+            fail("an output of sar_logic is unknown");
+        if (done === 1'b1) begin
+            if (!pending) begin
+                fail("done with no input held since reset, the last change or the last done");
+            end else if (!pending_valid) begin
+                fail("done in a frame withheld after a change of speed");
+            end else begin
+                codes_checked++;
+                if (code !== 10'(expected_code(held)))
+                    fail($sformatf("code %0d for %.6f V, expected %0d", code, held, expected_code(held)));
+            end
+            pending = 1'b0;
+        end
+    end
+
+    task automatic check_mode(input string when);
+        if (slow !== !speed)
+            fail($sformatf("slow is %b with speed %b %s", slow, speed, when));
+    endtask
+
+    // at a decision cycle, or in slow mode also while tracking, so that the synchroniser acts
+    // before the frame's done or hold
+    task automatic change_speed();
+        int cycle;
+        if (speed || random_below(2) == 0)
+            cycle = random_below(7);
+        else
+            cycle = 12 + random_below(14);
+        wait (frame_cycle == cycle);
+        #(half_period / 3);
+        speed = !speed;
+        pending = 1'b0;
+        withheld = speed ? 7 : 1;
+        if (speed) to_fast++; else to_slow++;
+        half_period = speed ? FastHalf : SlowHalf;
+        repeat (3) @(posedge clk);
+        #1 check_mode("three cycles after a change");
+    endtask
+
+    // at any point of a frame, with the speed pin of the next mode
+    task automatic reset_mid_frame();
+        #(random_below(1000) / 1000.0 * (speed ? 24.0 : 60.0) * half_period);
+        if (slow === 1'b1) resets_slow++; else resets_fast++;
+        rst_n = 1'b0;
+        pending = 1'b0;
+        withheld = 0;
+        #1;
+        if (done !== 1'b0 || sample !== 1'b0 || strobe_en !== 1'b0 || d !== '0)
+            fail($sformatf("in reset done %b sample %b strobe_en %b d %0d", done, sample, strobe_en, d));
+        speed = random_below(2);
+        half_period = speed ? FastHalf : SlowHalf;
+        repeat (2 + random_below(4)) @(posedge clk);
+        #(5.0 + random_below(100) / 100.0 * (half_period - 10.0));
+        rst_n = 1'b1;
+        idle_cycles = 0;
+        repeat (3) @(posedge clk);
+        #1 check_mode("before the first frame after reset");
+    endtask
+
+    initial begin
+        if (!$value$plusargs("seed=%d", seed))
+            $fatal(1, "logic bench: no +seed=N");
+        #0;
+        if (converter.noise_sampling != 0.0 || converter.noise_load != 0.0 || converter.noise_ladder != 0.0
+            || converter.noise_reference != 0.0 || converter.noise_comparator != 0.0
+            || converter.tau_dac != 0.0 || converter.tau_preamp != 0.0)
+            $fatal(1, "logic bench: the parameter file must be free of noise and settling");
+
+        speed = random_below(2);
+        half_period = speed ? FastHalf : SlowHalf;
+        repeat (3) @(posedge clk);
+        #7 rst_n = 1'b1;
+
+        repeat (Segments) begin
+            repeat (2 + random_below(10)) @(negedge sample);
+            case (random_below(3))
+                0: change_speed();
+                1: reset_mid_frame();
+                default: ;
+            endcase
+        end
+        repeat (9) @(negedge sample);
+
+        if (to_slow == 0 || to_fast == 0 || resets_fast == 0 || resets_slow == 0)
+            fail($sformatf("cases missed: %0d changes to slow, %0d to fast, %0d resets in fast mode, %0d in slow",
+                           to_slow, to_fast, resets_fast, resets_slow));
+        if (codes_checked < 100)
+            fail($sformatf("only %0d codes checked", codes_checked));
+        $display("cases: %0d changes to slow, %0d to fast, %0d resets in fast mode, %0d in slow",
+                 to_slow, to_fast, resets_fast, resets_slow);
+        $display("codes_checked = %0d", codes_checked);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
