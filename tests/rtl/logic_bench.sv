@@ -99,8 +99,10 @@ module logic_bench;
 
     // done and the code, read in the middle of the cycle
     always @(negedge clk) begin
-        if ($isunknown({d, sample, strobe_en, slow, code, done}))
-            fail("an output of sar_logic is unknown");
+        // vvp 13 can give $isunknown of a concatenation as true for known bits, so reduce instead
+        if (^{d, sample, strobe_en, slow, code, done} === 1'bx)
+            fail($sformatf("an output of sar_logic is unknown: d %b sample %b strobe_en %b slow %b code %b done %b",
+                           d, sample, strobe_en, slow, code, done));
         if (done === 1'b1) begin
             if (!pending) begin
                 fail("done with no input held since reset, the last change or the last done");

@@ -23,7 +23,7 @@ module logic_reset;
         logic [23:0] outputs;
         outputs = {d, sample, strobe_en, slow, code, done};
         for (int k = 0; k < 24; k++) begin
-            if ($isunknown(outputs[k]) && !unknown[k]) begin
+            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1 && !unknown[k]) begin
                 unknown[k] = 1'b1;
                 $display("unknown output bit %0d (d, sample, strobe_en, slow, code, done from 23 down) %s at %0.1f ns",
                          k, when, $realtime);
