@@ -29,6 +29,8 @@ module logic_bench;
     bit         pending_valid = 1'b0;
     real        held = 0.0;
     int         withheld = 0;
+    bit         steady = 1'b0;
+    bit         held_since_reset = 1'b0;
 
     always #(half_period) clk = ~clk;
 
@@ -68,14 +70,21 @@ module logic_bench;
     endfunction
 
     // a new input while the sampler tracks
-    always @(posedge sample)
+    always @(posedge sample) begin
+        if (steady && frame_cycle != 10)
+            fail($sformatf("tracking starts in cycle %0d", frame_cycle));
         vin = random_input();
+    end
 
     // hold: the last input must have had its done if it was due one
     always @(negedge sample) begin
         if (rst_n === 1'b1) begin
             if (pending && pending_valid)
                 fail($sformatf("no done for the input %.6f V held before", held));
+            if (steady && frame_cycle != (speed ? 11 : 29))
+                fail($sformatf("hold after cycle %0d of a %s frame", frame_cycle, speed ? "fast" : "slow"));
+            steady = 1'b1;
+            held_since_reset = 1'b1;
             held = vin;
             pending = 1'b1;
             pending_valid = withheld == 0;
@@ -103,6 +112,10 @@ module logic_bench;
         if (^{d, sample, strobe_en, slow, code, done} === 1'bx)
             fail($sformatf("an output of sar_logic is unknown: d %b sample %b strobe_en %b slow %b code %b done %b",
                            d, sample, strobe_en, slow, code, done));
+        if (strobe_en === 1'b1 && !(held_since_reset && frame_cycle >= 0 && frame_cycle <= 9))
+            fail($sformatf("strobe in cycle %0d %s", frame_cycle, held_since_reset ? "after a hold" : "before the first hold"));
+        if (sample === 1'b1 && d !== '0)
+            fail($sformatf("the DAC is at code %0d while the sampler tracks", d));
         if (done === 1'b1) begin
             if (!pending) begin
                 fail("done with no input held since reset, the last change or the last done");
@@ -134,6 +147,7 @@ module logic_bench;
         #(half_period / 3);
         speed = !speed;
         pending = 1'b0;
+        steady = 1'b0;
         withheld = speed ? 7 : 1;
         if (speed) to_fast++; else to_slow++;
         half_period = speed ? FastHalf : SlowHalf;
@@ -147,6 +161,8 @@ module logic_bench;
         if (slow === 1'b1) resets_slow++; else resets_fast++;
         rst_n = 1'b0;
         pending = 1'b0;
+        steady = 1'b0;
+        held_since_reset = 1'b0;
         withheld = 0;
         #1;
         if (done !== 1'b0 || sample !== 1'b0 || strobe_en !== 1'b0 || d !== '0)
