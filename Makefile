@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all cosim layout test pytest rtl-test conversion sim signoff check clean division crossings gain
+.PHONY: all cosim layout test pytest rtl-test logic model conversion sim signoff check clean division crossings gain
 
 all: cosim layout
 
@@ -39,6 +39,15 @@ rtl-test:
 	grep -q ' 0 failed' build/rtl/sar_logic_tb.log
 
 test: pytest rtl-test
+
+# the logic bench around the noise-free model, and the reset test, in Icarus
+logic:
+	$(PYTHON) -m filadder.logic_bench
+
+# the model on a list of inputs: make model PARAMS=build/params.txt INPUTS=build/inputs.txt SEED=3
+SEED ?= 1
+model:
+	$(PYTHON) -m filadder.model_sim $(PARAMS) $(INPUTS) --seed $(SEED)
 
 # the eight DC inputs in fast mode at the typical corner
 conversion: cosim layout

@@ -3,6 +3,7 @@
 import math
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,3 +214,31 @@ def convert(params_path, inputs, seed, folder, slow=False):
         raise ModelError(f"the model gave no code for {len(missing)} of {len(inputs)} inputs "
                          f"(first missing: input {missing[0] - 1})")
     return [codes[frame] for frame in range(1, len(frames))]
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Convert a list of input voltages with the model.")
+    parser.add_argument("params", help="parameter file written by write_params")
+    parser.add_argument("inputs", help="text file of input voltages, one a line")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--slow", action="store_true", help="slow mode at 1.5 MHz")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
+    args = parser.parse_args(argv)
+    try:
+        inputs = Path(args.inputs).read_text().split()
+        codes = convert(args.params, inputs, args.seed, args.folder, args.slow)
+    except OSError as error:
+        print(f"model: cannot read {args.inputs}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for value, code in zip(inputs, codes):
+        print(value, code)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
