@@ -88,15 +88,16 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - likely to miss a row
      - The sampler holds during reset with the boost capacitor charging, one full track
        precedes the first conversion, and the frame that reset ends gives no done.
-     - ``tests/rtl/sar_logic_tb.sv``; ``adc_fast`` from power-up; the Icarus reset test
-       is pending
+     - ``tests/rtl/sar_logic_tb.sv``; ``adc_fast`` from power-up; the ``logic`` bench
+       (resets in mid-frame, done only for inputs held after reset) and its reset test
    * - R11
      - A speed change in mid-frame finished a frame with the wrong bias and flagged its
        code valid.
      - margin
      - Two-flop synchroniser; a change abandons the frame, applies the bias at once and
        withholds done for one whole frame.
-     - ``tests/rtl/sar_logic_tb.sv`` (a change each way)
+     - ``tests/rtl/sar_logic_tb.sv`` (a change each way); the ``logic`` bench (random
+       changes each way in mid-frame) and its planted fault
    * - R12
      - Capacitance-only extraction hides the ladder's wiring resistance (31 Ohm on the
        MSB leg is about 2 LSB).
