@@ -26,7 +26,7 @@ d_cosim and Verilator.
 
 ## Results
 
-Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is not built yet.
+Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is built, but no bench feeds it block figures yet, so its rows are open.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -45,6 +45,7 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | Supply current, fast / slow mode | at most 480 / 190 uA at tt | 335.9 / 155.2 uA | tt | supply |
 | Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
+| Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (761 codes checked; `signoff sim signoff/filadder.toml logic --corner tt` at commit cec686d) | tt | logic |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 
@@ -55,6 +56,8 @@ Every open item, with its reason, is in `signoff/pending`, which `signoff run` p
 | `make conversion` | the eight DC inputs in fast mode at the typical corner, whole circuit on transistors with the logic in the loop |
 | `make check` | the Python and logic tests, then `signoff run` on signoff/filadder.toml and signoff/m2m_ladder.toml |
 | `make sim BENCH=dac_settle CORNER=slow` | one bench at one corner |
+| `make logic` | the logic bench around the noise-free model and the Icarus reset test |
+| `make model PARAMS=... INPUTS=... SEED=3` | the real-number model on a list of input voltages |
 | `make layout` | draws the ladder core into build/layout and checks its wiring resistance |
 | `make division` | the saturated and the triode M-2M divider side by side at tt, slow and fast |
 | `make gain` | the ladder's gain error over the ten mismatch samples at each corner, into doc/gain_error.md |
