@@ -31,6 +31,10 @@ module logic_bench;
     int         withheld = 0;
     bit         steady = 1'b0;
     bit         held_since_reset = 1'b0;
+    int         edges_since_release = 0;
+    int         sync_edges = 0;
+    bit         change_due = 1'b0;
+    int         startup_changes = 0;
 
     always #(half_period) clk = ~clk;
 
@@ -135,24 +139,49 @@ module logic_bench;
             fail($sformatf("slow is %b with speed %b %s", slow, speed, when));
     endtask
 
-    // at a decision cycle, or in slow mode also while tracking, so that the synchroniser acts
-    // before the frame's done or hold
-    task automatic change_speed();
-        int cycle;
-        if (speed || random_below(2) == 0)
-            cycle = random_below(7);
-        else
-            cycle = 12 + random_below(14);
-        wait (frame_cycle == cycle);
+    // the speed pin reaches the logic through two flip-flops, and the logic acts on a change at
+    // the edge after that, unless the change is still taken as the mode of the first frame
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges_since_release = 0;
+            sync_edges = 0;
+            change_due = 1'b0;
+        end else begin
+            edges_since_release++;
+            if (change_due) begin
+                change_due = 1'b0;
+                pending = 1'b0;
+                steady = 1'b0;
+                withheld = speed ? 7 : 1;
+                if (speed) to_fast++; else to_slow++;
+            end
+            if (sync_edges > 0) begin
+                sync_edges--;
+                if (sync_edges == 0) begin
+                    if (edges_since_release >= 3)
+                        change_due = 1'b1;
+                    else
+                        startup_changes++;
+                end
+            end
+        end
+    end
+
+    task automatic toggle_speed();
         #(half_period / 3);
         speed = !speed;
-        pending = 1'b0;
         steady = 1'b0;
-        withheld = speed ? 7 : 1;
-        if (speed) to_fast++; else to_slow++;
+        sync_edges = 2;
         half_period = speed ? FastHalf : SlowHalf;
         repeat (3) @(posedge clk);
         #1 check_mode("three cycles after a change");
+    endtask
+
+    // at a random cycle of a frame
+    task automatic change_speed();
+        wait (sync_edges == 0 && !change_due);
+        repeat (1 + random_below(speed ? 12 : 30)) @(posedge clk);
+        toggle_speed();
     endtask
 
     // at any point of a frame, with the speed pin of the next mode
@@ -173,8 +202,15 @@ module logic_bench;
         #(5.0 + random_below(100) / 100.0 * (half_period - 10.0));
         rst_n = 1'b1;
         idle_cycles = 0;
-        repeat (3) @(posedge clk);
-        #1 check_mode("before the first frame after reset");
+
+        // a change soon after the release is either taken before the first frame or acted on
+        if (random_below(2) == 0) begin
+            repeat (random_below(4)) @(posedge clk);
+            toggle_speed();
+        end else begin
+            repeat (3) @(posedge clk);
+            #1 check_mode("before the first frame after reset");
+        end
     endtask
 
     initial begin
@@ -190,6 +226,7 @@ module logic_bench;
         half_period = speed ? FastHalf : SlowHalf;
         repeat (3) @(posedge clk);
         #7 rst_n = 1'b1;
+        toggle_speed();
 
         repeat (Segments) begin
             repeat (2 + random_below(10)) @(negedge sample);
@@ -201,13 +238,12 @@ module logic_bench;
         end
         repeat (9) @(negedge sample);
 
-        if (to_slow == 0 || to_fast == 0 || resets_fast == 0 || resets_slow == 0)
-            fail($sformatf("cases missed: %0d changes to slow, %0d to fast, %0d resets in fast mode, %0d in slow",
-                           to_slow, to_fast, resets_fast, resets_slow));
+        if (to_slow == 0 || to_fast == 0 || resets_fast == 0 || resets_slow == 0 || startup_changes == 0)
+            fail("a case was never reached");
         if (codes_checked < 100)
             fail($sformatf("only %0d codes checked", codes_checked));
-        $display("cases: %0d changes to slow, %0d to fast, %0d resets in fast mode, %0d in slow",
-                 to_slow, to_fast, resets_fast, resets_slow);
+        $display("cases: %0d changes to slow, %0d to fast, %0d taken before the first frame, %0d resets in fast mode, %0d in slow",
+                 to_slow, to_fast, startup_changes, resets_fast, resets_slow);
         $display("codes_checked = %0d", codes_checked);
         $display("failures = %0d", failures);
         $finish;
