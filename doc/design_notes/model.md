@@ -49,14 +49,15 @@ convert() adds one dummy frame after reset, holding the first input, and drops i
 
 filadder/logic_bench.py (`make logic`, the `logic` bench of signoff/filadder.toml) runs tests/rtl/logic_bench.sv on the model with four fixed seeds and then the reset test. The bench's parameter file has no noise and no settling, uneven steps (0.3 LSB rms, seeded), a step of 2.1 LSB at the MSB carry and an offset that moves from +1.2 to -2.1 LSB over the common-mode range. The code of every input is then exact, and the bench computes it by its own bit-by-bit search over the same levels and offset.
 
-Each seed starts in a random mode and runs 40 segments of 2 to 11 frames. After each segment it changes the speed pin, resets in mid-frame, or does nothing. Inputs are random over -0.02 V to vref + 0.02 V, with full scale, zero and exact DAC levels among them.
+Each seed starts in a random mode, changes the speed pin just after the first release of reset, and runs 40 segments of 2 to 11 frames. After each segment it changes the speed pin at a random cycle of a frame, resets at a random point of a frame, or does nothing. Half of the resets are followed by a change of the pin within four cycles of the release. Inputs are random over -0.02 V to vref + 0.02 V, with full scale, zero and exact DAC levels among them.
 
 | Case | Checked |
 |---|---|
 | every done | it belongs to an input held since the last reset, change or done, and its code is the expected one |
-| every hold | the previous input got its done unless its frame was withheld |
-| change to slow mode, at a decision cycle or while tracking | the frame in progress and the next whole frame give no done, the one after gives done, `slow` follows within three cycles |
-| change to fast mode, at a decision cycle | the frame in progress and seven whole frames give no done, the eighth gives done |
+| every hold | the previous input got its done unless its frame was withheld or abandoned |
+| change to slow mode | from the third rising edge after the pin moves, the frame in progress and the next whole frame give no done and the one after gives done, and `slow` follows by that edge |
+| change to fast mode | the same with seven whole frames withheld, the eighth giving done |
+| change before the first rising edge after the release of reset | the new mode is taken before the first frame, which gives done |
 | reset at a random point of a frame, with a random speed pin | outputs at their reset values, no done before the first hold, the first held input gets its done, `slow` follows the pin before the first frame |
 | steady frames | tracking starts in cycle 10 and the hold follows cycle 11 or 29, strobes only in cycles 0 to 9 after a hold, the DAC at code 0 while tracking |
 | every falling clock edge | no output of `sar_logic` is X or Z |
@@ -71,12 +72,12 @@ filadder/logic_bench.py exits non-zero when a simulation fails or when a figure 
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit cec686d |
+| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit d7575d8 |
 | reset_unknowns | 0 | the same |
-| codes checked | 761 | the same |
-| failures with tests/faults/done_after_speed_change.patch | 48 | the same command in a scratch clone of commit cec686d with the patch applied |
+| codes checked | 724 | the same |
+| failures with tests/faults/done_after_speed_change.patch | 68 | the same command in a scratch clone of commit d7575d8 with the patch applied |
 
-The planted fault drops the clearing of `valid` on a change of speed, so the first whole frame in the new mode raises done. Every one of its failures is a done in a withheld frame. A change made within the seven withheld frames of an earlier change to fast mode finds `valid` already clear, so the 56 changes of the four seeds give 48 failures.
+The planted fault drops the clearing of `valid` on a change of speed, so the first whole frame in the new mode raises done. Every one of its failures is a done in a withheld frame (read with the bench's limit of 20 messages a seed raised). A change made within the seven withheld frames of an earlier change to fast mode finds `valid` already clear, so the 71 changes acted on in the four seeds give 68 failures.
 
 ## Icarus traps
 
