@@ -28,6 +28,7 @@ module filadder_model (
 
     // analog state
     real vin_held;
+    real reference_noise;
     real dac_start, dac_target;
     realtime trial_time;
     real preamp_last;
@@ -176,6 +177,7 @@ module filadder_model (
         dac_target = level[0];
         trial_time = 0;
         vin_held = 0.0;
+        reference_noise = 0.0;
         preamp_last = 0.0;
     end
 
@@ -189,6 +191,10 @@ module filadder_model (
     // hold, with the kT/C draw of the sampling capacitor
     always @(negedge sample) begin
         vin_held = vin + gauss(noise_sampling);
+
+        // the reference loop's bandwidth of about 200 kHz holds its noise over a conversion
+        reference_noise = gauss(noise_reference);
+
         preamp_last = vin_held - dac_level($realtime) - offset_at(cm_span * level[d] / vref);
         holds++;
     end
@@ -200,7 +206,7 @@ module filadder_model (
             settled = dac_level($realtime);
             input_now = vin_held - settled - offset_at(cm_span * level[d] / vref)
                         + gauss(noise_comparator) + gauss(noise_ladder)
-                        + gauss(noise_load) + gauss(noise_reference);
+                        + gauss(noise_load) + reference_noise;
             input_seen = input_now - residue(input_now - preamp_last, $realtime - trial_time, tau_preamp);
             cmp = input_seen >= 0.0;
             preamp_last = input_now;

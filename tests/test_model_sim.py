@@ -58,16 +58,17 @@ def test_offset_follows_the_common_mode(tmp_path):
 
 
 @needs_icarus
-def test_slow_dac_loses_codes_and_settled_dac_does_not(tmp_path):
+def test_slow_settling_loses_codes_and_fast_settling_does_not(tmp_path):
     inputs = [(code + 0.5) * LSB for code in range(256, 768, 16)]
     ideal = list(range(256, 768, 16))
     write_params(tmp_path / "settled.txt", ideal_params(tau_dac=5e-9, tau_preamp=2e-9))
     assert convert(tmp_path / "settled.txt", inputs, 1, tmp_path / "run") == ideal
 
     # 40 ns against the 83 ns half cycle leaves an eighth of each step
-    write_params(tmp_path / "slow_dac.txt", ideal_params(tau_dac=40e-9))
-    codes = convert(tmp_path / "slow_dac.txt", inputs, 1, tmp_path / "run")
-    assert max(abs(code - expected) for code, expected in zip(codes, ideal)) > 8
+    for key in ("tau_dac", "tau_preamp"):
+        write_params(tmp_path / "slow.txt", ideal_params(**{key: 40e-9}))
+        codes = convert(tmp_path / "slow.txt", inputs, 1, tmp_path / "run")
+        assert max(abs(code - expected) for code, expected in zip(codes, ideal)) > 8
 
 
 @needs_icarus
@@ -82,6 +83,25 @@ def test_noise_is_seeded(tmp_path):
     errors = [code - expected for code, expected in zip(first, range(100, 900, 10))]
     assert any(errors)
     assert max(abs(error) for error in errors) < 10
+
+
+@needs_icarus
+@pytest.mark.parametrize("key, low, high", [
+    ("noise_sampling", 1.7, 2.4),
+    ("noise_reference", 1.7, 2.4),
+    ("noise_comparator", 1.1, 1.8),
+    ("noise_ladder", 1.1, 1.8),
+    ("noise_load", 1.1, 1.8),
+])
+def test_each_noise_term_spreads_the_codes(tmp_path, key, low, high):
+    # 2 LSB rms on one term: a draw for each hold spreads a constant input by about 2 LSB rms,
+    # a draw for each decision by about 1.45 LSB
+    write_params(tmp_path / "params.txt", ideal_params(**{key: 2 * LSB}))
+    codes = convert(tmp_path / "params.txt", [512.5 * LSB] * 500, 5, tmp_path / "run")
+    mean = sum(codes) / len(codes)
+    spread = (sum((code - mean) ** 2 for code in codes) / len(codes)) ** 0.5
+    assert abs(mean - 512) < 0.4
+    assert low < spread < high
 
 
 def test_missing_parameter_file_fails(tmp_path):

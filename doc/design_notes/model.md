@@ -26,7 +26,7 @@ y = x - (x - x_prev) exp(-(t_strobe - t_k)/tau_preamp)
 
 to the latch, which gives `cmp` = 1 when y >= 0. For the MSB, x_prev is the input at the hold with the DAC at code 0. A time constant of zero means settled.
 
-Every n is a Gaussian draw with the rms of its budget term, from one splitmix64 stream seeded by the caller and turned into normal values by Box-Muller. The sampling term is drawn once for each hold and the other four once for each decision. The reference buffer's loop (about 200 kHz) correlates its noise over a conversion, so a draw for each decision treats it as white. For the same rms the two give about the same code noise, because a decision is only in doubt while the trial level lies within a few sigma of the input.
+Every n is a Gaussian draw with the rms of its budget term, from one splitmix64 stream seeded by the caller and turned into normal values by Box-Muller. The sampling term is drawn once for each hold, and so is the reference term, because the reference buffer's loop (about 200 kHz unity gain in fast mode) holds its noise nearly constant over the 1.67 us of a conversion's decisions. The load, ladder and comparator terms are drawn once for each decision. The choice matters: with 2 LSB rms on one term and a constant input, a draw for each hold spreads the codes by 2.0 LSB rms and a draw for each decision by 1.45 LSB (tests/test_model_sim.py).
 
 The model runs at 6 MHz in fast mode and 1.5 MHz in slow mode, so a strobe comes 83.3 ns or 333 ns after its trial change.
 
