@@ -67,7 +67,7 @@ module filadder_model (
         return 1'b0;
     endfunction
 
-    // vvp 13 crashes on strings local to an automatic task, so the parser keeps its own static
+    // vvp 13 crashes on a string queue local to an automatic task, so the parser keeps static variables
     string path, key, required [$];
     int fd, count;
 

@@ -82,6 +82,6 @@ The planted fault drops the clearing of `valid` on a change of speed, so the fir
 ## Icarus traps
 
 Three faults of vvp 13 were met while the model was written, and each is worked around in the source:
-- `$fscanf` into a string local to an automatic task crashes vvp, so the parameter reader keeps its strings static.
+- An automatic task with a local string queue crashes vvp as the simulation starts, even if it is never called, so the parameter reader is a static task.
 - A `case` on a string compares with the wrong width and matches nothing, so the keys go through an `if` chain.
 - `$isunknown` of a concatenation can read true for known bits, so the logic bench reduces the outputs with `^` and compares with X.
