@@ -83,5 +83,5 @@ The planted fault drops the clearing of `valid` on a change of speed, so the fir
 
 Three faults of vvp 13 were met while the model was written, and each is worked around in the source:
 - An automatic task with a local string queue crashes vvp as the simulation starts, even if it is never called, so the parameter reader is a static task.
-- A `case` on a string compares with the wrong width and matches nothing, so the keys go through an `if` chain.
+- A `case` on a string variable takes its first item whatever the string holds, with a VVP error about operand widths, so the keys go through an `if` chain.
 - `$isunknown` of a concatenation can read true for known bits, so the logic bench reduces the outputs with `^` and compares with X.
