@@ -1,12 +1,8 @@
-import shutil
-
 import numpy as np
 import pytest
 
 from filadder import logic_bench
 from filadder.model_sim import ModelError, check_params
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def test_figure_reads_its_line():
@@ -35,7 +31,6 @@ def test_bench_levels_are_noise_free_and_uneven():
     assert steps.std() > 0.2
 
 
-@needs_icarus
 def test_bench_passes_on_the_logic(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic_bench.main() == 0
@@ -45,7 +40,6 @@ def test_bench_passes_on_the_logic(tmp_path, monkeypatch, capsys):
     assert logic_bench.figure(output, "codes_checked") >= 400
 
 
-@needs_icarus
 def test_a_broken_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     broken = tmp_path / "broken.sv"
     broken.write_text("module logic_bench; initial $fatal(1, \"broken\"); endmodule\n")
@@ -55,7 +49,6 @@ def test_a_broken_simulation_exits_non_zero(tmp_path, monkeypatch, capsys):
     assert "logic bench with seed 1 failed" in capsys.readouterr().err
 
 
-@needs_icarus
 def test_a_bench_that_prints_no_figure_exits_non_zero(tmp_path, monkeypatch, capsys):
     silent = tmp_path / "silent.sv"
     silent.write_text("module logic_bench; initial $display(\"cases: none\"); endmodule\n")

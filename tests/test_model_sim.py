@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import pytest
@@ -8,8 +7,6 @@ from filadder.model_sim import ModelError, convert, write_params
 
 VREF = 1.2
 LSB = VREF / 1024
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def ideal_params(**changes):
@@ -30,7 +27,6 @@ def ideal_params(**changes):
     return params
 
 
-@needs_icarus
 @pytest.mark.parametrize("slow", [False, True])
 def test_ideal_model_converts_a_ramp_to_the_ideal_codes(tmp_path, slow):
     write_params(tmp_path / "params.txt", ideal_params())
@@ -39,7 +35,6 @@ def test_ideal_model_converts_a_ramp_to_the_ideal_codes(tmp_path, slow):
     assert convert(tmp_path / "params.txt", inputs, 1, tmp_path / "run", slow=slow) == codes
 
 
-@needs_icarus
 def test_codes_follow_the_inputs_in_order(tmp_path):
     write_params(tmp_path / "params.txt", ideal_params())
     codes = [1023, 0, 512, 511, 300, 300, 5]
@@ -47,7 +42,6 @@ def test_codes_follow_the_inputs_in_order(tmp_path):
     assert convert(tmp_path / "params.txt", inputs, 3, tmp_path / "run") == codes
 
 
-@needs_icarus
 def test_offset_follows_the_common_mode(tmp_path):
     # an offset of 4 LSB at full-scale common-mode drop and none at vcm
     offset = [(0.0, 0.0), (0.29, 4 * LSB)]
@@ -57,7 +51,6 @@ def test_offset_follows_the_common_mode(tmp_path):
     assert codes[1] == 996
 
 
-@needs_icarus
 def test_slow_settling_loses_codes_and_fast_settling_does_not(tmp_path):
     inputs = [(code + 0.5) * LSB for code in range(256, 768, 16)]
     ideal = list(range(256, 768, 16))
@@ -71,7 +64,6 @@ def test_slow_settling_loses_codes_and_fast_settling_does_not(tmp_path):
         assert max(abs(code - expected) for code, expected in zip(codes, ideal)) > 8
 
 
-@needs_icarus
 def test_noise_is_seeded(tmp_path):
     write_params(tmp_path / "params.txt", ideal_params(noise_comparator=2 * LSB, noise_sampling=LSB))
     inputs = [(code + 0.5) * LSB for code in range(100, 900, 10)]
@@ -85,7 +77,6 @@ def test_noise_is_seeded(tmp_path):
     assert max(abs(error) for error in errors) < 10
 
 
-@needs_icarus
 @pytest.mark.parametrize("key, low, high", [
     ("noise_sampling", 1.7, 2.4),
     ("noise_reference", 1.7, 2.4),
@@ -160,7 +151,6 @@ def test_parameters_survive_the_file(tmp_path):
     assert model_sim.read_params(tmp_path / "params.txt") == params
 
 
-@needs_icarus
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("level 1024", "level 1000"), "1000 levels, expected 1024"),
     (lambda text: text.replace("cm_span 0.29", "cm_span x"), "'cm_span' lacks a number"),
