@@ -45,7 +45,7 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | Supply current, fast / slow mode | at most 480 / 190 uA at tt | 335.9 / 155.2 uA | tt | supply |
 | Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
-| Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked; `signoff sim signoff/filadder.toml logic --corner tt` at commit d7575d8) | tt | logic |
+| Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked; `signoff sim signoff/filadder.toml logic --corner tt` at commit bf5575c) | tt | logic |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 
