@@ -150,5 +150,7 @@ echo "up_ns = $&up_ns"
 echo "down_ns = $&down_ns"
 echo "settle_ns = $&settle_ns"
 echo "hold_step_mv = $&hold_step_mv"
+* waveform for the datasheet plot
+wrdata settle.txt diff
 .endc
 .end

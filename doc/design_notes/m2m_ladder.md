@@ -46,8 +46,13 @@ Mismatch weighs more at the slow corner, where the overdrive of the units is abo
 | W/L 8/4 | `signoff sim signoff/filadder.toml ladder_dnl --samples 10`, extracted ladder, tt | 0.11 LSB | none |
 | W/L 8/4 | the same, slow | 0.74 LSB (sample 2, bit 9 trim at code 201) | samples 2 and 8 |
 | W/L 16/8 | the same at slow on the schematic, unit changed in a scratch copy | 0.20 LSB | none |
+| W/L 12/6 | `signoff sim signoff/filadder.toml ladder_dnl --schematic --samples 10`, unit changed in a scratch copy, tt | 0.14 LSB | none |
+| W/L 12/6 | the same, slow | 0.29 LSB (sample 3) | none |
+| W/L 12/6 | the same, fast | 0.24 LSB (sample 5) | none |
 
 A unit of four times the area halves the threshold mismatch and meets the row at slow with margin, at the same conductance, so p and the trim steps do not move. It is not in the design yet, because it quadruples the switch units' gate and channel capacitance on the buses and on the drivers, which the bus loops, the drivers and dac_settle were not sized for, and because the layout script then misses its wiring budget (0.283 Ohm on the bit 9 leg and 0.304 Ohm on the pool chain against 0.25 Ohm, `make layout` in the same scratch copy).
+
+A unit of W/L 12/6 (2.25 times the area) meets the row at all three corners on the schematic. The layout script draws it within the wiring budget once the pool link between the main array and the split block is widened from 12 to 22 um (0.242 Ohm on the bit 9 leg and 0.249 Ohm on the pool chain), and LVS then matches (`signoff run signoff/m2m_ladder.toml --only drc,lvs` in the scratch copy; a link 24 um wide shorted mid9 to n8). The larger switch units slow the DAC, though: dac_settle at slow reads 169.9 ns against 135.2 ns with 8/4 units (`signoff sim signoff/filadder.toml dac_settle --corner slow`, same copy, extracted ladder). Carrying the unit through moves every converter figure, so it waits for a session that can rerun every transient bench at every corner before the change lands.
 
 ## Simulation
 
