@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all cosim layout test pytest rtl-test conversion sim signoff check clean division crossings gain
+.PHONY: all cosim layout test pytest rtl-test conversion sim signoff check clean division crossings gain flow
 
 all: cosim layout
 
@@ -39,6 +39,10 @@ rtl-test:
 	grep -q ' 0 failed' build/rtl/sar_logic_tb.log
 
 test: pytest rtl-test
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # the eight DC inputs in fast mode at the typical corner
 conversion: cosim layout
