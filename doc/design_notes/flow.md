@@ -9,7 +9,7 @@ The script runs `make finish` in a fresh folder ($SIGNOFF_DIR under signoff, bui
 
 ## Design
 
-Synthesis (Yosys with read_slang) gives 186 cells and 2,064 um2, of which 38 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 86.955 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 301 cells, including 80 tap cells, 33 buffers from port buffering and timing repair and 9 clock tree cells. The cells cover 2,565 um2, which is 38.2 % of the 6,719 um2 core. The netlist contains no conb_1 tie cell.
+Synthesis (Yosys with read_slang) gives 186 cells and 2,064 um2, of which 38 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 86.955 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 303 cells, including 80 tap cells, 35 buffers from port buffering and timing repair and 9 clock tree cells. The cells cover 2,598 um2, which is 38.7 % of the 6,719 um2 core. The netlist contains no conb_1 tie cell.
 
 ## Clock and ports
 
@@ -28,14 +28,14 @@ The comparator latches on the falling clock edge, so cmp is launched half a peri
 
 | Corner | Liberty | Use |
 |---|---|---|
-| slow | sky130_fd_sc_hd__ss_100C_1v60 | setup and hold, repaired |
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup and hold, repaired |
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold, repaired |
 
-Both Liberty files are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib through CORNERS, SLOW_LIB_FILES and FAST_LIB_FILES, so every repair step of the flow sees both corners. The two views lie outside the converter's supply range of 1.62 to 1.98 V at both ends. Their temperatures are the kit's usual pair and not those of the converter's slow (-40 C) and fast (85 C) corners. Hold is repaired to a margin of 0.1 ns (HOLD_SLACK_MARGIN). Parasitics are extracted once with the platform's own OpenRCX rules and serve both corners, so the converter's high and low RC corners are not applied to the logic.
+Both Liberty files are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib through CORNERS, SLOW_LIB_FILES and FAST_LIB_FILES, so every repair step of the flow sees both corners. The two views lie outside the converter's supply range of 1.62 to 1.98 V at both ends. Both are the colder view of their pair, because a one-off timing run on the block routed with the hot slow view found it the harsher one. ss_n40C_1v60 gave 0.39 ns less setup slack than ss_100C_1v60, and ff_n40C_1v95 gave 0.02 ns less hold slack than ff_100C_1v95. The fast view is colder than the converter's fast corner (85 C) for that reason. Hold is repaired to a margin of 0.1 ns (HOLD_SLACK_MARGIN). Parasitics are extracted once with the platform's own OpenRCX rules and serve both corners, so the converter's high and low RC corners are not applied to the logic.
 
 The SDC applies `set_timing_derate -early 0.95` and `set_timing_derate -late 1.05`, which scale every cell and net delay, on clock and data paths alike, by 5 %. OpenSTA's derate has no corner argument, so the same factors hold at both corners. Each stage of the flow writes the SDC forward with write_sdc, and the derate survives into 6_1_fill.sdc, which the final report loads. The per-corner slack is written by flow/corners.tcl (POST_FINAL_REPORT_TCL) in that same session to reports/6_corners.rpt. The script reads derate_pct from 6_1_fill.sdc and fails if either derate line is missing or the two differ in size.
 
-That the derate is in force was checked once by hand. A separate OpenROAD session loaded 6_final.odb, 6_final.sdc and 6_final.spef with both corners, reproduced the four slack figures below exactly, and gave 47.497, 0.823, 49.038 and 0.117 ns once the derate was reset to 1.0.
+A one-off check confirms that the derate is in force. A separate OpenROAD session loaded 6_final.odb, 6_final.sdc and 6_final.spef with both corners, reproduced the four slack figures below exactly, and gave 47.143, 0.828, 49.043 and 0.113 ns once the derate was reset to 1.0.
 
 ## Power
 
@@ -43,8 +43,8 @@ Power is the flow's own report_power at each corner, with the activity set by fl
 
 | Corner | Total power | Current at the corner's supply |
 |---|---|---|
-| slow (1.60 V) | 20.5 uW | 12.8 uA |
-| fast (1.95 V) | 27.4 uW | 14.1 uA |
+| slow (1.60 V) | 18.6 uW | 11.6 uA |
+| fast (1.95 V) | 27.7 uW | 14.2 uA |
 
 The bench prints the fast corner's figure as power_uw. Both are within the 15 uA that the architecture plans for the logic, but above the 10 uA at 6 MHz that the supply bench adds for the logic as its estimate. The supply bench was not changed.
 
@@ -54,16 +54,16 @@ The bench prints the fast corner's figure as power_uw. Both are within the 15 uA
 |---|---|---|
 | route_violations | 0 | 0 |
 | derate_pct | 5 | at least 5 |
-| setup_slack_slow_ns | 47.382 | at least 0 |
-| hold_slack_slow_ns | 0.7755 | at least 0 |
-| setup_slack_fast_ns | 49 | at least 0 |
-| hold_slack_fast_ns | 0.1015 | at least 0 |
-| power_uw | 27.4 | none |
-| power_slow_uw | 20.5 | none |
+| setup_slack_slow_ns | 47.011 | at least 0 |
+| hold_slack_slow_ns | 0.779 | at least 0 |
+| setup_slack_fast_ns | 49.006 | at least 0 |
+| hold_slack_fast_ns | 0.0984 | at least 0 |
+| power_uw | 27.7 | none |
+| power_slow_uw | 18.6 | none |
 
-Run: `signoff sim signoff/filadder.toml flow --corner tt` on commit 561526e, 126 s. The same figures came from `env HOME= python3 flow/run.py` in an empty build/flow (136 s). The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads took 184 s, because global placement was slower.
+Run: `signoff sim signoff/filadder.toml flow --corner tt` on commit 1c20560, which took 126 s. The same figures came from `env HOME= python3 flow/run.py` in an empty build/flow on the same commit, in 169 s on a busier machine. The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads and the hot slow view took 184 s, so more threads do not help a block this small.
 
-The worst setup path at both corners runs from the falling-edge register track_fall to the sample output, which has half a period less the output budget. The worst hold path at both corners is the settling[2] register feeding itself. At the fast corner it sits at the repair margin.
+The worst setup path at both corners runs from the falling-edge register track_fall to the sample output, which has half a period less the output budget. The worst hold path at both corners is the settling[2] register feeding itself. At the fast corner it ends just below the 0.1 ns repair margin.
 
 ## Not covered
 
