@@ -56,6 +56,7 @@ Every open item, with its reason, is in `signoff/pending`, which `signoff run` p
 | `make check` | the Python and logic tests, then `signoff run` on signoff/filadder.toml and signoff/m2m_ladder.toml |
 | `make sim BENCH=dac_settle CORNER=slow` | one bench at one corner |
 | `make layout` | draws the ladder core into build/layout and checks its wiring resistance |
+| `make flow` | the SAR logic through the stock OpenROAD flow at the slow and fast corners, with its slack, routing and power figures |
 | `make division` | the saturated and the triode M-2M divider side by side at tt, slow and fast |
 | `make gain` | the ladder's gain error over the ten mismatch samples at each corner, into doc/gain_error.md |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, into doc/crossings.md |
@@ -108,6 +109,7 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | `crossings/` | the extra corners of `make crossings` |
 | `benches/` | ngspice decks, one for each group of figures |
 | `rtl/` | SAR logic and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script, its settings and constraints |
 | `filadder/` | Python measurement and trim scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, the logic's directed bench, test cases and fixtures |
