@@ -9,7 +9,7 @@ The script runs `make finish` in a fresh folder ($SIGNOFF_DIR under signoff, bui
 
 ## Design
 
-Synthesis (Yosys with read_slang) gives 186 cells and 2,064 um2, of which 38 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 86.955 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 303 cells, including 80 tap cells, 35 buffers from port buffering and timing repair and 9 clock tree cells. The cells cover 2,598 um2, which is 38.7 % of the 6,719 um2 core. The netlist contains no conb_1 tie cell.
+Synthesis (Yosys with read_slang) maps against the platform's typical view (tt_025C_1v80), as the stock flow does, and gives 186 cells and 2,064 um2, of which 38 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 86.955 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 303 cells, including 80 tap cells, 35 buffers from port buffering and timing repair and 9 clock tree cells. The cells cover 2,598 um2, which is 38.7 % of the 6,719 um2 core. The netlist contains no conb_1 tie cell.
 
 ## Clock and ports
 
