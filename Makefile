@@ -7,7 +7,7 @@ PYTHON ?= python3
 COSIM := build/cosim/sar_cosim.so
 RTL := rtl/sar_cosim.sv rtl/sar_logic.sv
 
-.PHONY: all cosim layout test pytest rtl-test logic model conversion sim signoff check clean division crossings gain
+.PHONY: all cosim layout test pytest rtl-test logic model flow conversion sim signoff check clean division crossings gain
 
 all: cosim layout
 
@@ -48,6 +48,10 @@ logic:
 SEED ?= 1
 model:
 	$(PYTHON) -m filadder.model_sim $(PARAMS) $(INPUTS) --seed $(SEED)
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # the eight DC inputs in fast mode at the typical corner
 conversion: cosim layout
