@@ -12,9 +12,9 @@ supply: average supply current over whole frames, fast then slow mode
 .param tslow = {tdelay + (floor((thold0 + 3*tframe - tdelay)/tclk) + 0.5)*tclk + 10n}
 .include benches/converter.spi
 
-* the logic gates, held in d_cosim, draw nothing in the transient; their share is an
-* estimate for 40 flip-flops and 150 gates of sky130_fd_sc_hd until the flow reports it:
-* 10 uA at 6 MHz and 2.5 uA at 1.5 MHz, added below
+* the logic gates, held in d_cosim, draw nothing in the transient, so their share is added
+* below from the flow's report_power at 6 MHz: 14.2 uA at its fast corner, the larger of its
+* two, and a quarter of that, 3.6 uA, at 1.5 MHz
 
 Vin vin_src 0 {vin0}
 Vclk_fast clk_fast 0 pulse(0 {vdd} {tdelay} 0.3n 0.3n {tclk/2 - 0.3n} {tclk})
@@ -53,8 +53,8 @@ end
 meas tran islow avg i(Vsupply) from=$&tstart to=$&tstop
 let analog_fast_ua = -ifast*1e6
 let analog_slow_ua = -islow*1e6
-let idd_fast_ua = analog_fast_ua + 10
-let idd_slow_ua = analog_slow_ua + 2.5
+let idd_fast_ua = analog_fast_ua + 14.2
+let idd_slow_ua = analog_slow_ua + 3.6
 echo "analog_fast_ua = $&analog_fast_ua"
 echo "analog_slow_ua = $&analog_slow_ua"
 echo "idd_fast_ua = $&idd_fast_ua"

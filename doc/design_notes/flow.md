@@ -46,7 +46,7 @@ Power is the flow's own report_power at each corner, with the activity set by fl
 | slow (1.60 V) | 18.6 uW | 11.6 uA |
 | fast (1.95 V) | 27.7 uW | 14.2 uA |
 
-The bench prints the fast corner's figure as power_uw. Both are within the 15 uA that the architecture plans for the logic, but above the 10 uA at 6 MHz that the supply bench adds for the logic as its estimate. The supply bench was not changed.
+The bench prints the fast corner's figure as power_uw. Both are within the 15 uA that the architecture plans for the logic. The supply bench, whose transient holds the logic in d_cosim and so draws nothing for it, adds the larger of the two, 14.2 uA, in fast mode, and a quarter of it, 3.6 uA, in slow mode at 1.5 MHz, in place of its earlier estimate of 10 and 2.5 uA.
 
 ## Results
 
