@@ -38,3 +38,36 @@ sign-off run at commit 9dd7364).
 ## First conversion depends on the time step
 
 adc_fast at tt was run twice on the circuits of commit 07604da, each alone on the machine: with the bench's maximum step of 1 ns it took 17 min and read code 71 for the first input (64.3 LSB) and 959 for 960.3 LSB; with a maximum step of 5 ns it took 12.5 min and read 67 and 957. The other six codes moved by at most 2 LSB. Because the first conversion's code moves with the step, the 1 ns step was kept, and the bench's error on the first conversion is partly a numerical one that is not yet understood.
+
+## Slow-mode gain error at 960.3 LSB (open)
+
+adc_slow reads 956 or 957 for 960.3 LSB at tt, slow and fast, against 959 from adc_fast at tt, so the dc_slow row misses by one LSB. The cause is not found. Scratch runs of the analog blocks at tt, listed below, show no error that slow mode adds. They ran on the schematics of commit f34fac9 (ladder schematic, nominal devices, the trim and balance codes of converter.spi), with one ngspice thread each, and the decks were not committed.
+
+The DAC chain (bias, refbuf, dac_driver, m2m_ladder, dac_output) was solved at codes 0, 1, 64, 576, 960 and 1023 by operating points in both modes.
+
+| Figure, tt | Fast mode | Slow mode |
+|---|---|---|
+| s | 199.991 mV | 199.983 mV |
+| dacp − dacn, code 0 to 1023 | 1.201686 V | 1.201652 V |
+| dacp − dacn at code 960 | 0.526235 V | 0.526236 V |
+| busp − busn, every code | −6.6 to −6.8 µV | +1.9 to +2.3 µV |
+| movement of corr, code 0 to 960 | 4.0 mV | 4.4 mV |
+
+The full scale agrees between the modes within 0.003 %, and s within 0.004 %, both well under 0.1 LSB at code 960. The reference and the static DAC are therefore not the cause.
+
+The comparator alone, with 2.5 µA into ib (slow mode) and the deck of comparator_offset, decided within ±10 µV of zero at all four common modes from vcm − 0.29 V to vcm (tt, nominal devices).
+
+A transient of the DAC chain with sample_hold and the comparator ran two frames with the bench's timing in each mode. The clock is 6 or 1.5 MHz, the hold falls on the falling edge of the last cycle, and the track lasts 1.5 or 19.5 cycles at code 0. The input steps from 576.3 to 960.3 LSB 50 ns after the first frame ends, and the codes follow an ideal converter through buffered sources. The table gives xp − xn just before the strobe of the trial at code 960, where an exact converter would give −0.16 mV (0.53 mV a code at these nodes). The last column converts the difference into LSB at the input.
+
+| Mode | Options, maximum step | xp − xn, trial 960 | Error at 960 |
+|---|---|---|---|
+| fast | gear, klu, 1 ns | 1.44 mV | −3.0 LSB |
+| fast | gear, klu, bypass=1, 1 ns (as adc_fast) | 2.03 mV | −4.1 LSB |
+| fast | gear, klu, bypass=1, 2 ns | 2.16 mV | −4.4 LSB |
+| slow | gear, klu, 2 ns | 1.04 mV | −2.3 LSB |
+| slow | gear, klu, bypass=1, 2 ns (as adc_slow) | 0.49 mV | −1.2 LSB |
+| slow | gear, klu, bypass=1, 1 ns | 1.10 mV | −2.4 LSB |
+
+Both modes show a systematic error of 1 to 4 LSB at code 960, and slow mode is not the worse one. The options of the converter benches move the figure by about 1 LSB in each direction. With bypass=1, s stays frozen through the whole slow-mode run, at 199.893 mV with a 2 ns step and at 199.986 mV with 1 ns, against 199.970 mV without bypass, and dacp − dacn at the hold moves by up to 1.0 mV. busp − busn ran at −0.8 to −0.1 mV during the fast-mode conversion and at +0.2 to +0.1 mV in slow mode, while the balance loop follows each new code. That is far outside the 0.1 mV bus budget but alike in both modes.
+
+Three differences from adc_slow remain untested. The benches simulate the extracted ladder rather than the schematic, the logic reaches the analog blocks through d_cosim and its bridges, and the ideal code sequence is not the path that the real comparator takes after it rejects 960. The figures above come from a bypass setting that moves a single conversion by about 1 LSB, and the first conversion of adc_fast already moves with the time step (see above). The dc_slow miss of one LSB is therefore within the numerical spread of the converter benches, and no block was changed.
