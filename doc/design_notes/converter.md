@@ -70,6 +70,6 @@ A transient of the DAC chain with sample_hold and the comparator ran two frames 
 
 Both modes show a systematic error of 1 to 4 LSB at code 960, and slow mode is not the worse one. The options of the converter benches move the figure by about 1 LSB in each direction. With bypass=1, s stays frozen through the whole slow-mode run, at 199.893 mV with a 2 ns step and at 199.986 mV with 1 ns, against 199.970 mV without bypass, and dacp − dacn at the hold moves by up to 1.0 mV. busp − busn ran at −0.8 to −0.1 mV during the fast-mode conversion and at +0.2 to +0.1 mV in slow mode, while the balance loop follows each new code. That is far outside the 0.1 mV bus budget but alike in both modes.
 
-The same runs were repeated with bypass=1 along the path that the converter takes after it rejects 960 (trials 928, 944, 952, 956, 958 and 959). xp − xn crosses zero near 957.0 in fast mode (1 ns) and near 957.6 in slow mode (2 ns), so both modes would read 956 or 957 there, as adc_slow does. Up to the trial at 960 these decks differ from the previous ones only in later breakpoints, yet xp − xn at that trial moved from 2.03 to 1.72 mV in fast mode and from 0.49 to 1.39 mV in slow mode, which is up to 1.7 LSB of numerical spread from bypass alone.
+The same runs were repeated with bypass=1 along the path that the converter takes after it rejects 960 (trials 928, 944, 952, 956, 958 and 959). xp − xn crosses zero near 957.0 in fast mode (1 ns) and near 957.6 in slow mode (2 ns), so both modes would read 956 or 957 there, as adc_slow does. Without bypass, along the same path, xp − xn at trials 956 and 958 was −1.04 and +0.06 mV in fast mode (1 ns) and −1.02 and +0.05 mV in slow mode (2 ns), so both modes cross zero near 957.9 and agree within 0.03 LSB. Up to the trial at 960 the bypass decks differ from the previous ones only in later breakpoints, yet xp − xn at that trial moved from 2.03 to 1.72 mV in fast mode and from 0.49 to 1.39 mV in slow mode, which is up to 1.7 LSB of numerical spread from bypass alone.
 
 Two differences from adc_slow remain untested. The benches simulate the extracted ladder rather than the schematic, and the logic reaches the analog blocks through d_cosim and its bridges. The benches run with a bypass setting that moves a single decision by up to 1.7 LSB, and the first conversion of adc_fast already moves with the time step (see above). The blocks show a gain error of about −0.25 to −0.3 % in both modes, and the dc_slow miss of one LSB lies within the numerical spread of the converter benches. No block was changed. The next step is to run the converter benches without bypass, or to repeat these runs on the extracted ladder with the logic through d_cosim.
