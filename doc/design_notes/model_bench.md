@@ -1,0 +1,88 @@
+# Model bench
+
+The `model` bench feeds the real-number model with block figures simulated at the corner of the run, and reports the converter's SNDR and INL over the ten mismatch draws that ladder_dnl uses. It is a command bench (`python3 -m filadder.model_bench`) on the cells m2m_ladder, comparator and refbuf, with the ladder extracted for capacitance. signoff runs it once for each corner. Every ngspice run has one thread, the runs follow one another, and nothing is kept from one run of the bench to the next.
+
+## Mismatch draws
+
+signoff gives the ten samples of a row the seeds 1 to 10 together with the kit's mismatch section. The model row has no samples, so its header carries the corner's nominal section and seed 1. The bench sets `MC_MM_SWITCH=1` and `.option seed=N` in that header for draw N, which reproduces sample N of ladder_dnl and of comparator_offset on the same cells. Draw 2 picks the bit 9 trim at code 201 and gives 0.744 LSB of ladder DNL at the slow corner, exactly as ladder_dnl's sample 2 does.
+
+## Block figures
+
+Each figure is simulated or computed at the corner of the run. The ladder levels and the comparator offset are taken for every draw, and the noise terms and time constants once without mismatch.
+
+| Model parameter | Source | Kind |
+|---|---|---|
+| level | ladder_dnl's trim search at typical on the draw, then a DC sweep of all 1024 codes at the corner with those trims held; level(K) = vref (I(K) - I(0)) / (2 I_ref (1 - p)) with I the current into busp less that into busn | simulated, each draw |
+| offset | the comparator_offset deck on the draw, four common modes from vcm - 0.29 V to vcm; the threshold at xp - xn is referred to the input by -C_sum/C_S = -2.1 | simulated, each draw |
+| noise_sampling | sqrt(2 k T C_sum) / C_S with C_sum = 2.1 pF | computed estimate |
+| noise_load | sqrt(2 k T / C_DAC), where C_DAC = 0.524 pF is C_D in series with the remaining 1.1 pF of the summing node | computed estimate |
+| noise_ladder | .noise of the ladder at code 512 between ideal buses, with R_L as the transresistance into dacp - dacn; the white density at 10 MHz times sqrt(1/(4 tau_dac)) | .noise estimate |
+| noise_reference | .noise at s of refbuf in fast mode with the ladder at code 0 as load, 1 Hz to 16 MHz, times 3, because the full scale follows s and a mid-scale input sees (vref/2)/(vref/6) of its noise | .noise estimate |
+| noise_comparator | .noise of the comparator_noise circuit divided by the preamplifier's gain, times 2.1 | .noise estimate |
+| tau_dac | R_L C_DAC, with R_L = 3 R_ref / (1 - p) = 7.62 kOhm | computed |
+| tau_preamp | 1/(2 pi f) at the preamplifier's -3 dB frequency, from an AC run of the comparator_noise circuit | simulated |
+| cm_span | 0.29 V | architecture |
+
+The model then converts, for every draw, a coherent sine and a slow ramp in fast mode. The sine has 4096 samples, 1021 cycles and an amplitude of -0.5 dBFS around vref/2. SNDR, SFDR and ENOB come from its spectrum without a window, and a record that is not coherent, short or garbled is refused. The ramp runs from 32 LSB below zero to 32 LSB above vref in 64 conversions for each LSB. The transition levels follow from its code density, and INL is taken against the end-point line.
+
+| Figure | Definition |
+|---|---|
+| sndr_db | SNDR of the worst draw |
+| sndr_best_db | SNDR of the best draw |
+| sfdr_worst_db, enob_worst | SFDR and ENOB of the worst draw |
+| inl_max_lsb | largest \|INL\| of the ramp over the ten draws |
+| inl_best_lsb | the smallest of the ten draws' largest \|INL\| |
+| ladder_inl_max_lsb | largest \|INL\| of the trimmed ladder levels themselves, without noise |
+| noise_*_uv, noise_total_uv, tau_dac_ns, tau_preamp_ns | the shared figures fed to the model |
+
+## Results
+
+The figures below come from `signoff sim signoff/filadder.toml model --corner CORNER` (slow and fast with `--out` to their own folders) on the bench of commit f636298, with the model of commit 15e8270 of the model branch copied into the clone, the ladder extracted and the comparator and refbuf as schematics. The runs at tt and slow shared the machine with each other, fast with model_agree, and all of them with other runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| sndr_db (worst draw) | 57.99 dB (draw 7) | 57.83 dB (draw 2) | 57.54 dB (draw 9) |
+| sndr_best_db | 58.23 dB (draw 3) | 58.62 dB (draw 6) | 57.85 dB (draw 4) |
+| sfdr_worst_db | 79.3 dB | 70.2 dB | 80.1 dB |
+| enob_worst | 9.34 | 9.31 | 9.27 |
+| inl_max_lsb | 0.466 | 0.650 | 0.375 |
+| inl_best_lsb | 0.217 | 0.246 | 0.242 |
+| ladder_inl_max_lsb | 0.268 | 0.521 | 0.233 |
+| noise_sampling_uv | 131.9 | 116.3 | 144.1 |
+| noise_load_uv | 125.8 | 110.9 | 137.4 |
+| noise_ladder_uv | 201.1 | 179.4 | 217.1 |
+| noise_reference_uv | 134.4 | 123.4 | 144.5 |
+| noise_comparator_uv | 194.1 | 174.2 | 214.1 |
+| noise_total_uv | 359.7 | 321.8 | 391.8 |
+| tau_dac_ns | 3.99 | 3.99 | 3.99 |
+| tau_preamp_ns | 7.46 | 6.53 | 7.75 |
+| run time | 21.5 min | 23.5 min | 22.3 min |
+
+Every draw meets model_sndr (56 dB) at each corner run. The stretch row model_inl (0.5 LSB) is met at tt and fast and missed at slow, where draws 4, 8 and 2 give 0.649, 0.642 and 0.582 LSB. Those are the draws whose trims drift most at slow, as ladder_dnl shows (0.744 LSB of DNL for sample 2 and 0.612 LSB for sample 8). The worst ladder DNL of the ten draws at tt is 0.111 LSB (draw 5), the figure that ladder_dnl gives at tt.
+
+At tt a draw takes about 2 min. The trim search and the corner sweep take 25 s, the comparator offset search 9 s, the sine 5 s and the ramp 75 s of Icarus time, and the shared noise and AC runs take 3 s once.
+
+## Limits of the figures
+
+tau_dac holds only the load resistors and the summing node. The bus loops add a slower tail, and dac_settle measures 135.2 ns at the slow corner to 0.5 LSB of a full-scale step, which is a single-pole time constant of about 17.7 ns against the 4.0 ns given to the model. The model therefore settles faster than the circuit in the MSB window, and sndr_db is optimistic on that count. The same holds for the first conversion after reset, whose error adc_fast shows and the model does not.
+
+The ladder is simulated between ideal buses, as in ladder_dnl, so bus imbalance is left out of the levels. The gain error of R_L against R_ref, the reference buffer's offset and C_D against C_S are also outside the levels. The reference noise is applied at its mid-scale value to every conversion.
+
+The code-density INL carries a statistical spread from the noise. With ideal levels and the tt noise terms, a ramp of 64 conversions for each LSB gave 0.20 LSB in a scratch run, so inl_max_lsb includes about that much on top of the ladder's own INL.
+
+## Ramp that missed the top code
+
+The first ramp ran from 8 LSB below zero to 8 LSB above vref. At tt, draw 3 reached only code 1022, and the bench stopped with an error. The comparator offset alone spreads by 3.7 mV sigma at xp - xn, which is about 7 LSB at the input, and the ladder's gain error adds up to 0.6 %. The ramp now overranges by 32 LSB at each end.
+
+## Agreement with the transistor circuit
+
+The `model_agree` bench (`python3 -m filadder.model_agree`, every leaf cell) runs the adc_fast deck on the cells of the run and converts the same eight inputs with the model, in the same order from one reset. The model takes the block figures of the same corner without mismatch, and the trims that the search finds at typical for the ladder without mismatch (160, 71, 17 and 8 for bits 9 to 6, as in the converter testbench). code_diff_lsb is the largest |model code - transistor code|.
+
+`signoff sim signoff/filadder.toml model_agree --corner tt --out build/signoff/model_agree_tt` at commit a6b2b00, with the same model, took 16.6 min and gave code_diff_lsb = 7 against the limit of 1.
+
+| Input (LSB) | 64.3 | 192.3 | 259.3 | 508.7 | 576.3 | 704.3 | 764.7 | 960.3 |
+|---|---|---|---|---|---|---|---|---|
+| transistor code | 71 | 191 | 261 | 507 | 574 | 701 | 763 | 959 |
+| model code | 64 | 192 | 258 | 507 | 574 | 702 | 762 | 958 |
+
+The first conversion after reset is the one that adc_fast misses (the dc_fast_typ row), and the model, whose DAC settles with 4 ns, does not reproduce it. The 3 LSB at 259.3 LSB, which sits 3.3 LSB above the bit 8 trial level, points the same way, because a DAC that has not settled in the MSB window decides near a trial level wrongly. The bench was run at tt only.
