@@ -4,7 +4,7 @@ The `model` bench feeds the real-number model with block figures simulated at th
 
 ## Mismatch draws
 
-signoff gives the ten samples of a row the seeds 1 to 10 together with the kit's mismatch section. The model row has no samples, so its header carries the corner's nominal section and seed 1. The bench sets `MC_MM_SWITCH=1` and `.option seed=N` in that header for draw N, which reproduces sample N of ladder_dnl and of comparator_offset on the same cells. Draw 2 picks the bit 9 trim at code 201 and gives 0.744 LSB of ladder DNL at the slow corner, exactly as ladder_dnl's sample 2 does.
+signoff gives the ten samples of a row the seeds 1 to 10 together with the kit's mismatch section. The model row has no samples, so its header carries the corner's nominal section and seed 1. The bench sets `MC_MM_SWITCH=1` and `.option seed=N` in that header for draw N, which reproduces sample N of ladder_dnl. Draw 2 picks the bit 9 trim at code 201 and gives 0.744 LSB of ladder DNL at the slow corner, as ladder_dnl's sample 2 does. The comparator offset is searched with the same seed, but the bench's netlist also holds the ladder and refbuf, and its agreement with comparator_offset's sample N was not checked.
 
 ## Block figures
 
