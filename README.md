@@ -26,7 +26,7 @@ d_cosim and Verilator.
 
 ## Results
 
-Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The real-number model is built, but no bench feeds it block figures yet, so its rows are open.
+Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The model, logic and flow rows come from the runs that they name, which were made with `signoff sim` at one corner each, outside that sign-off run. doc/datasheet.md has the full table.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -42,10 +42,14 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | Reference buffer phase margin, fast / slow mode | at least 55° | 79.0° / 69.5° worst | fast | loops |
 | Smallest phase margin of the other loops | at least 55° | 54.4°, missed | fast | loops |
 | Bus imbalance with the balance trim held | (plan: 100 uV) | 20.0 uV worst | slow | loops |
-| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 335.9 / 155.2 uA | tt | supply |
+| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 340.1 / 156.3 uA (the analog currents of that run with the flow's logic share of 14.2 / 3.6 uA added) | tt | supply |
 | Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
 | Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked; `signoff sim signoff/filadder.toml logic --corner tt` at commit bf5575c) | tt | logic |
+| Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.0 / 0.78 ns at slow, 49.0 / 0.098 ns at fast (`signoff sim signoff/filadder.toml flow` at commit 1c20560) | slow, fast | flow |
+| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 57.99 / 57.83 / 57.54 dB (`signoff sim signoff/filadder.toml model`, bench of commit f636298) | tt / slow / fast | model |
+| Model INL after trim (stretch) | at most 0.5 LSB | 0.47 / 0.65 / 0.38 LSB, missed at slow (same runs) | tt / slow / fast | model |
+| Model against transistor codes, eight DC inputs | at most 1 LSB | 7 LSB at tt, missed (first input after reset); slow and fast not run (`signoff sim signoff/filadder.toml model_agree --corner tt` at commit a6b2b00) | tt | model_agree |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 
@@ -67,7 +71,7 @@ Every open item, with its reason, is in `signoff/pending`, which `signoff run` p
 `make check` is what CI runs through `.ci/run`.
 
 The project needs these tools on the path: ngspice 45 with d_cosim and its `vlnggen`
-script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
+script, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Yosys with read_slang and OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with the
 packages in `requirements.txt` (numpy, scipy, pytest, matplotlib), and `signoff`, the
 sign-off command that judges every bench against the specification's limits. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -112,8 +116,10 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | `crossings/` | the extra corners of `make crossings` |
 | `benches/` | ngspice decks, one for each group of figures |
 | `rtl/` | SAR logic and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model around the SAR logic |
 | `flow/` | the OpenROAD flow script, its settings and constraints |
-| `filadder/` | Python measurement and trim scripts |
+| `filadder/` | Python measurement, trim, spectrum and model bench scripts |
+| `scripts/` | generators of the tables and plots in doc/ |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, the logic's directed bench, test cases and fixtures |
+| `tests/` | pytest tests, the logic's directed bench, logic bench and reset test, planted faults, test cases and fixtures |
 | `doc/` | design review, design notes and datasheet |
