@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filadder.model_sim import CODES, ROOT, ModelError, _run, compile_model, write_params
+from filadder.model_sim import CODES, ROOT, ModelError, _run, compile_model, quiet_params, write_params
 
 BENCH_SEEDS = [1, 2, 3, 4]
 RESET_SEED = 5
@@ -25,19 +25,7 @@ def bench_params(vref=1.2):
     steps = 1.0 + 0.3 * np.random.default_rng(LEVEL_SEED).standard_normal(CODES - 1)
     steps[511] += 1.6
     levels = np.concatenate([[0.0], np.cumsum(steps)]) * lsb
-    return {
-        "vref": vref,
-        "level": levels.tolist(),
-        "offset": [(0.0, 1.2 * lsb), (0.15, -0.4 * lsb), (0.29, -2.1 * lsb)],
-        "cm_span": 0.29,
-        "noise_sampling": 0.0,
-        "noise_load": 0.0,
-        "noise_ladder": 0.0,
-        "noise_reference": 0.0,
-        "noise_comparator": 0.0,
-        "tau_dac": 0.0,
-        "tau_preamp": 0.0,
-    }
+    return quiet_params(vref, levels.tolist(), [(0.0, 1.2 * lsb), (0.15, -0.4 * lsb), (0.29, -2.1 * lsb)])
 
 
 def figure(output, name):

@@ -32,6 +32,13 @@ class ModelError(RuntimeError):
     """The model could not be set up, compiled or run, or its output is short."""
 
 
+def quiet_params(vref, levels, offset, cm_span=0.29):
+    """A parameter set without noise and with the DAC and preamplifier settled."""
+    params = {"vref": vref, "level": list(levels), "offset": list(offset), "cm_span": cm_span}
+    params.update({key: 0.0 for key in SCALARS if key.startswith(("noise_", "tau_"))})
+    return params
+
+
 def _number(value, what):
     try:
         number = float(value)

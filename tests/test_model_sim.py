@@ -10,19 +10,7 @@ LSB = VREF / 1024
 
 
 def ideal_params(**changes):
-    params = {
-        "vref": VREF,
-        "level": [code * LSB for code in range(1024)],
-        "offset": [(0.0, 0.0), (0.29, 0.0)],
-        "cm_span": 0.29,
-        "noise_sampling": 0.0,
-        "noise_load": 0.0,
-        "noise_ladder": 0.0,
-        "noise_reference": 0.0,
-        "noise_comparator": 0.0,
-        "tau_dac": 0.0,
-        "tau_preamp": 0.0,
-    }
+    params = model_sim.quiet_params(VREF, [code * LSB for code in range(1024)], [(0.0, 0.0), (0.29, 0.0)])
     params.update(changes)
     return params
 
