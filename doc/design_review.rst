@@ -58,7 +58,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
        only comparator noise would report 57 dB where 55.5 dB is due.
      - likely to miss a row, silently
      - Every term budgeted at 85 C, the vref divider filtered, every term in the model.
-     - ``comparator_noise``; the model is pending
+     - ``comparator_noise``; ``model`` takes all five terms at the run's corner (360, 322
+       and 392 uV in all at tt, slow and fast, 392 uV being 3 % over the budget) and meets
+       ``model_sndr`` with 57.5 dB at worst
    * - R7
      - A trim range sized on the bit's own weight error misses the carry correction, which
        also holds the scale error of every lower bit.
@@ -114,15 +116,17 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - likely to miss a row, silently
      - vcm is 0.82 x vdd, so the NMOS pair carries every decision from vcm - 0.29 V to
        vcm at every corner.
-     - the comparator's offset against common mode over mismatch samples, and an offset
-       that depends on common mode in the model, are pending
+     - ``comparator_offset`` (0.025 LSB change over the range, ten samples); ``model``
+       takes the offset of each draw at four common modes and interpolates it
    * - R14
      - The eight inputs at 128k + 64.3 LSB lie 63 LSB or more from the trial levels of
        bits 9 to 7, so slow settling of the DAC or the preamplifier never shows.
      - margin
      - Three of the eight inputs sit 3.3 LSB from a trial level on the side where slow
        settling errs: 508.7, 259.3 and 764.7.
-     - ``adc_fast``; preamplifier settling in the model is pending
+     - ``adc_fast``; ``model`` takes the preamplifier's time constant from an AC run. Its
+       DAC time constant is computed (4 ns) and leaves out the bus loops' tail, so
+       ``model_agree`` (7 LSB at tt) misses and stays pending
    * - R15
      - A model with nominal weights passes SNDR and INL while a trimmed, mismatched ladder
        with a 0.9 LSB bow would give about 55.7 dB.
@@ -130,7 +134,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - The model must run with the trimmed weights of every ``ladder_dnl`` sample at the
        same corner and report the worst SNDR and INL, with about 0.25 LSB rms left for
        nonlinearity.
-     - pending (the model is not built yet)
+     - ``model``: the trimmed levels of each of the ten draws at the run's corner, worst
+       SNDR 57.5 dB and worst INL 0.65 LSB at slow (the stretch row ``model_inl``
+       misses there)
    * - R16
      - The trimmed error drifts from typical to the corners: the forced current sets the
        overdrive, which falls by nearly 20 % at the slow corner, so threshold mismatch
