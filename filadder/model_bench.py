@@ -183,9 +183,10 @@ def reference_noise_deck(header_path, netlist_path, vdd, vref):
 
 # the model
 
-def ramp_inputs(vref):
+def ramp_inputs(vref, shift=0.0):
+    """A ramp over the full scale moved by shift, the comparator offset of the draw."""
     lsb = vref / ladder_dnl.CODES
-    low, high = -RAMP_MARGIN_LSB * lsb, vref + RAMP_MARGIN_LSB * lsb
+    low, high = shift - RAMP_MARGIN_LSB * lsb, shift + vref + RAMP_MARGIN_LSB * lsb
     count = RAMP_PER_CODE * (ladder_dnl.CODES + 2 * RAMP_MARGIN_LSB)
     return np.linspace(low, high, count), low, high
 
@@ -211,7 +212,9 @@ def model_figures(folder, params, seed, vref):
     codes = convert(params_path, inputs, seed, folder / "sine")
     figures = spectrum.analyse(codes, bits=ladder_dnl.BITS, cycles=SINE_CYCLES, samples=SINE_SAMPLES)
 
-    inputs, low, high = ramp_inputs(vref)
+    # every transition moves with the offset, which can pass the margin in a bad draw
+    shift = float(np.mean([value for _, value in params["offset"]]))
+    inputs, low, high = ramp_inputs(vref, shift)
     codes = convert(params_path, inputs, seed + 1000, folder / "ramp")
     if len(codes) != len(inputs):
         raise ModelError(f"the ramp gave {len(codes)} codes for {len(inputs)} inputs")

@@ -62,3 +62,10 @@ def test_preamp_pole_needs_a_falling_gain(tmp_path):
     np.savetxt(path, np.column_stack([frequency, np.full_like(frequency, 9.0)]))
     with pytest.raises(model_bench.SpiceOutputError, match="never falls"):
         model_bench.preamp_pole(path)
+
+
+def test_ramp_follows_a_large_offset():
+    offset = -0.05
+    inputs, low, high = model_bench.ramp_inputs(1.2, offset)
+    codes = np.clip(np.floor((inputs - offset) / (1.2 / 1024) + 0.5), 0, 1023)
+    assert model_bench.ramp_inl(codes, low, high) < 0.05

@@ -67,3 +67,7 @@ With the present sizes, the previous six-step testbench at the default reltol ga
 ## Slow recovery from an opposite step
 
 With the wider loads and the 100 fF band-limit capacitors, each preamplifier output carried about 0.7 pF. A +/-10 uV input after a 0.3 V opposite step was decided wrongly in fast mode at tt, slow and fast (scratch transient, nominal devices), because the preamplifier had not recovered within the 83 ns before the strobe. The decision on 0.6 mV was still correct. The band-limit capacitors were halved to 50 fF each, which gives correct decisions on +/-10 uV at all three corners in both modes and raises comparator_noise to 92 uV (tt), 83 uV (slow) and 102 uV (fast). The offset runs in the results table use the 50 fF capacitors.
+
+## A narrow tail barely moves the noise
+
+A fault that the model must see was first planned as the NMOS tail at a quarter of its width. It leaves the preamplifier's noise almost where it was: `signoff sim signoff/filadder.toml comparator_noise` with W = 12 in place of 48 gave 102.6, 90.4 and 79.6 uV at fast, tt and slow, against 101.9 uV at fast with the drawn tail. The gain stays near 8.3, and why the input-referred noise holds was not analysed further. Band-limit capacitors of a tenth of their area raised the fast figure only to 126.8 uV, because the latch's input and the wiring then set the band. An NMOS input pair of W = 2 in place of 20 cuts the gain from 9.1 to 3.0 and raises the noise to 265 uV at fast, which is the planted fault (tests/faults/narrow_comparator_pair.patch).
