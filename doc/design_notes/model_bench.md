@@ -86,3 +86,7 @@ The `model_agree` bench (`python3 -m filadder.model_agree`, every leaf cell) run
 | model code | 64 | 192 | 258 | 507 | 574 | 702 | 762 | 958 |
 
 The first conversion after reset is the one that adc_fast misses (the dc_fast_typ row), and the model, whose DAC settles with 4 ns, does not reproduce it. The 3 LSB at 259.3 LSB, which sits 3.3 LSB above the bit 8 trial level, points the same way, because a DAC that has not settled in the MSB window decides near a trial level wrongly. The bench was run at tt only.
+
+## Planted fault: a narrow comparator pair
+
+The circuit fault that the model must catch is the comparator's NMOS input pair written with W = 2 in place of 20 (tests/faults/narrow_comparator_pair.patch, `fails = "spec:model_sndr"`). In a scratch copy with the patch applied, `signoff sim signoff/filadder.toml model --corner fast` gave 55.10 and 55.14 dB for draws 1 and 2, against 56 dB, and then stopped at draw 3: the fault's comparator offset of about -35 mV (30 LSB) in draw 2, and more in draw 3, left the ramp with its fixed margin of 32 LSB short of code 1023. The ramp is now centred on the draw's mean comparator offset, so a draw with a large offset is measured instead of stopping the bench.
