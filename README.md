@@ -26,7 +26,7 @@ d_cosim and Verilator.
 
 ## Results
 
-Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run ended SIGNOFF FAIL only because two missed rows were not yet listed as pending; they are listed now. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. The model, logic and flow rows come from the runs that they name, which were made with `signoff sim` at one corner each, outside that sign-off run. doc/datasheet.md has the full table.
+Figures come from the sign-off run of `.ci/run` at commit 2ebb2c6 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. That run passed: signoff/filadder.toml ended SIGNOFF OPEN, every failed row being listed in `signoff/pending`, and signoff/m2m_ladder.toml ended SIGNOFF PASS. All four planted faults were caught. The ladder core is drawn and extracted for capacitance; every other block is a schematic with junction areas and estimated wire loads. doc/datasheet.md has the full table.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | The same eight inputs at every corner | at most 3 LSB | 3 LSB at slow, 7 LSB at tt and fast, missed | all | adc_fast |
 | Three DC inputs, slow mode, every corner | at most 3 LSB | 4 LSB, missed | all | adc_slow |
 | Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.11 / 0.74 / 0.32 LSB, missed at slow | tt / slow / fast | ladder_dnl |
-| Drawn ladder alone, nominal | at most 0.5 LSB | 0.027 / 0.057 / 0.035 LSB; DRC, LVS and the layout fault passed (`signoff run signoff/m2m_ladder.toml` in the working tree at commit ea81b28, SIGNOFF PASS) | tt / slow / fast | ladder_dnl |
+| Drawn ladder alone, nominal | at most 0.5 LSB | 0.027 / 0.057 / 0.035 LSB; DRC, LVS and the layout fault passed | tt / slow / fast | ladder_dnl |
 | Full-scale settling to 0.5 LSB, fast mode | at most 100 ns at slow | 135.2 ns, missed | slow | dac_settle |
 | Return to code 0, fast mode | at most 250 ns at fast | 133.0 ns | fast | dac_settle |
 | First full-scale conversion after the 17 us reset | at most 3 LSB | 5 LSB at fast, missed (2 at tt and slow) | all | mode_change |
@@ -42,14 +42,14 @@ Figures come from the sign-off run of `make check` at commit 9dd7364 in a clean 
 | Reference buffer phase margin, fast / slow mode | at least 55° | 79.0° / 69.5° worst | fast | loops |
 | Smallest phase margin of the other loops | at least 55° | 54.4°, missed | fast | loops |
 | Bus imbalance with the balance trim held | (plan: 100 uV) | 20.0 uV worst | slow | loops |
-| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 340.1 / 156.3 uA (the analog currents of that run with the flow's logic share of 14.2 / 3.6 uA added) | tt | supply |
+| Supply current, fast / slow mode | at most 480 / 190 uA at tt | 340.1 / 156.3 uA, with the flow's logic share of 14.2 / 3.6 uA | tt | supply |
 | Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
-| Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked; `signoff sim signoff/filadder.toml logic --corner tt` at commit bf5575c) | tt | logic |
-| Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.0 / 0.78 ns at slow, 49.0 / 0.098 ns at fast (`signoff sim signoff/filadder.toml flow` at commit 1c20560) | slow, fast | flow |
-| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 57.99 / 57.83 / 57.54 dB (`signoff sim signoff/filadder.toml model`, bench of commit f636298) | tt / slow / fast | model |
-| Model INL after trim (stretch) | at most 0.5 LSB | 0.47 / 0.65 / 0.38 LSB, missed at slow (same runs) | tt / slow / fast | model |
-| Model against transistor codes, eight DC inputs | at most 1 LSB | 7 LSB at tt, missed (first input after reset); slow and fast not run (`signoff sim signoff/filadder.toml model_agree --corner tt` at commit a6b2b00) | tt | model_agree |
+| Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked) | tt | logic |
+| Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.0 / 0.78 ns at slow, 49.0 / 0.098 ns at fast | slow, fast | flow |
+| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 57.99 / 57.83 / 57.54 dB | tt / slow / fast | model |
+| Model INL after trim (stretch) | at most 0.5 LSB | 0.43 / 0.66 / 0.42 LSB, missed at slow | tt / slow / fast | model |
+| Model against transistor codes, eight DC inputs | at most 1 LSB | 7 / 3 / 7 LSB, missed (first input after reset: 71 or 67 on the transistors, 64 on the model) | tt / slow / fast | model_agree |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 

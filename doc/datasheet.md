@@ -101,12 +101,9 @@ sets the bus amplifiers' offset, and is found at tt in fast mode with the buses 
 
 ## Results
 
-Unless a row names another run, figures come from the sign-off run of `make check` at
-commit 9dd7364 in a clean clone with an empty HOME, as CI runs it. The circuits are the
-same at the commit of this datasheet. The model rows come from `signoff sim
-signoff/filadder.toml model --corner CORNER` with the bench of commit f636298 and the
-model of commit 15e8270, and the agreement row from `signoff sim signoff/filadder.toml
-model_agree --corner tt` at commit a6b2b00 (doc/design_notes/model_bench.md). The ladder core is drawn and extracted for
+Unless a row names another run, figures come from the sign-off run of `.ci/run` at
+commit 2ebb2c6 in a clean clone with an empty HOME, as CI runs it, which ended SIGNOFF
+OPEN for signoff/filadder.toml and SIGNOFF PASS for signoff/m2m_ladder.toml. The ladder core is drawn and extracted for
 capacitance, and every other block is a schematic with junction areas and estimated wire
 loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 
@@ -120,25 +117,25 @@ loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 | First full-scale conversion after the 17 us reset | fast mode | 5 LSB at fast, missed (2 at tt and slow) | 3 LSB | all | extracted ladder | mode_change |
 | First conversion after a change of mode | both directions | 5 LSB at slow, 4 at tt, missed (2 at fast) | 3 LSB | all | extracted ladder | mode_change |
 | Ladder DNL after trim | ten samples, trim found at tt and held | 0.11 / 0.74 / 0.32 LSB, missed at slow | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder DNL after trim, drawn ladder alone | nominal devices | 0.027 / 0.057 / 0.035 LSB (`signoff run signoff/m2m_ladder.toml` at commit ea81b28) | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder DNL after trim, drawn ladder alone | nominal devices | 0.027 / 0.057 / 0.035 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
 | Ladder gain error | ten samples, worst | 0.60 / 0.63 / 0.58 % (`make gain`, doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
 | DAC settling, full-scale step to 0.5 LSB | fast mode | 135.2 ns, missed | 100 ns | slow | extracted ladder | dac_settle |
 | DAC return to code 0 | fast mode | 133.0 ns | 250 ns | fast | extracted ladder | dac_settle |
 | Reference buffer phase margin | fast / slow mode, worst corner | 79.0° / 69.5° | 55° | fast | extracted ladder | loops |
 | Other loops, smallest phase margin | both modes, codes 0, 1, 512, 1022, 1023 | 54.4°, missed | 55° | fast | extracted ladder | loops |
 | Bus imbalance with the balance trim held | | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
-| Supply current | fast / slow mode | 340.1 / 156.3 uA (analog 325.9 / 152.7 uA of that run, with the flow's logic share of 14.2 / 3.6 uA added) | 480 / 190 uA | tt | extracted ladder | supply |
+| Supply current | fast / slow mode | 340.1 / 156.3 uA, with the flow's logic share of 14.2 / 3.6 uA | 480 / 190 uA | tt | extracted ladder | supply |
 | Comparator offset change over its common mode | ten samples | 0.025 LSB | 0.25 LSB | tt | schematic | comparator_offset |
 | Comparator input noise, a .noise estimate | | 101.9 uV rms worst | 300 uV rms (stretch) | fast | schematic | comparator_noise |
-| Logic bench failures | random inputs, resets and speed changes, 724 codes | 0 (`signoff sim signoff/filadder.toml logic` at commit bf5575c) | 0 | tt | model and RTL | logic |
-| Outputs unknown after reset | Icarus, 16 resets with unknown inputs | 0 (same run) | 0 | tt | RTL | logic |
-| Logic routing violations | stock OpenROAD flow, sky130_fd_sc_hd | 0 (`signoff sim signoff/filadder.toml flow` at commit 1c20560) | 0 | | layout of the logic | flow |
-| Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.0 / 0.78 ns (same run) | 0 ns | slow | layout of the logic | flow |
-| Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.098 ns (same run) | 0 ns | fast | layout of the logic | flow |
+| Logic bench failures | random inputs, resets and speed changes, 724 codes | 0 | 0 | tt | model and RTL | logic |
+| Outputs unknown after reset | Icarus, 16 resets with unknown inputs | 0 | 0 | tt | RTL | logic |
+| Logic routing violations | stock OpenROAD flow, sky130_fd_sc_hd | 0 | 0 | | layout of the logic | flow |
+| Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.0 / 0.78 ns | 0 ns | slow | layout of the logic | flow |
+| Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.098 ns | 0 ns | fast | layout of the logic | flow |
 | Logic power | 6 MHz, report_power estimate | 18.6 / 27.7 uW | | slow / fast | layout of the logic | flow |
 | Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 57.99 / 57.83 / 57.54 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
-| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 0.47 / 0.65 / 0.38 LSB, missed at slow | 0.5 LSB | tt / slow / fast | model | model |
-| Model against transistor codes | the eight DC inputs of adc_fast | 7 LSB at tt, missed (first input after reset: 71 against 64); slow and fast not run | 1 LSB | tt | model and extracted ladder | model_agree |
+| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 0.43 / 0.66 / 0.42 LSB, missed at slow | 0.5 LSB | tt / slow / fast | model | model |
+| Model against transistor codes | the eight DC inputs of adc_fast | 7 / 3 / 7 LSB, missed (first input after reset: 71, 67 and 71 against 64) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
 
 The logic runs in d_cosim and draws nothing in the transient, so the supply bench adds
 its current from the flow's power report (doc/design_notes/flow.md).
@@ -186,7 +183,8 @@ to code 0, in LSB from each final value. The upper step stays outside half an LS
 ![Spectrum of the model's -0.5 dBFS sine, fast corner, the worst of ten draws](model_spectrum_fast.png)
 
 The spectrum plot is made by `python3 -m scripts.plot_spectrum` from draw 9 of the model
-bench at the fast corner (the run of the results table), the worst draw at the worst
+bench at the fast corner (`signoff sim signoff/filadder.toml model --corner fast` on
+the bench of commit f636298, which gave the same 57.54 dB), the worst draw at the worst
 corner. The model's DAC settles with a time constant of 4 ns, computed from the load
 resistors and the summing node, while dac_settle shows a slower tail from the bus loops,
 so the model's SNDR is optimistic on settling.

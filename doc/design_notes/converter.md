@@ -73,3 +73,16 @@ Both modes show a systematic error of 1 to 4 LSB at code 960, and slow mode is n
 The same runs were repeated with bypass=1 along the path that the converter takes after it rejects 960 (trials 928, 944, 952, 956, 958 and 959). xp − xn crosses zero near 957.0 in fast mode (1 ns) and near 957.6 in slow mode (2 ns), so both modes would read 956 or 957 there, as adc_slow does. Without bypass, along the same path, xp − xn at trials 956 and 958 was −1.04 and +0.06 mV in fast mode (1 ns) and −1.02 and +0.05 mV in slow mode (2 ns), so both modes cross zero near 957.9 and agree within 0.03 LSB. Up to the trial at 960 the bypass decks differ from the previous ones only in later breakpoints, yet xp − xn at that trial moved from 2.03 to 1.72 mV in fast mode and from 0.49 to 1.39 mV in slow mode, which is up to 1.7 LSB of numerical spread from bypass alone.
 
 Two differences from adc_slow remain untested. The benches simulate the extracted ladder rather than the schematic, and the logic reaches the analog blocks through d_cosim and its bridges. The benches run with a bypass setting that moves a single decision by up to 1.7 LSB, and the first conversion of adc_fast already moves with the time step (see above). The blocks show a gain error of about −0.25 to −0.3 % in both modes, and the dc_slow miss of one LSB lies within the numerical spread of the converter benches. No block was changed. The next step is to run the converter benches without bypass, or to repeat these runs on the extracted ladder with the logic through d_cosim.
+
+## Converter benches without bypass
+
+The converter benches were then run without ngspice's bypass option, with the deck's `.options method=gear klu` and nothing else changed, in a scratch copy of commit 2ebb2c6 (extracted ladder, logic through d_cosim, `signoff sim signoff/filadder.toml BENCH --corner CORNER`, four runs sharing the machine).
+
+| Bench, corner | Codes without bypass | Error | With bypass (sign-off run of 9dd7364) |
+|---|---|---|---|
+| adc_fast, tt | 67, 191, 261, 508, 576, 702, 762, 957 | 3 LSB | 7 LSB (71 for 64.3 LSB) |
+| adc_slow, tt | 66, 574, 957 | 3 LSB | 4 LSB |
+| adc_slow, slow | 68, 574, 957 | 4 LSB | 4 LSB |
+| adc_slow, fast | 64, 575, 958 | 2 LSB | 4 LSB |
+
+Without bypass the first conversion after reset in fast mode moves from 71 to 67, and the slow mode reads 957 or 958 for 960.3 LSB, as the two-frame runs above predicted. dc_fast would then be met at tt (3 LSB) and dc_slow at tt and fast, while dc_fast_typ (3 against 2 LSB) and dc_slow at slow (4 LSB, again the first conversion after reset) still miss. A run took 22 min against 17 min with bypass, on a shared machine. The change is not made yet, because every converter bench (adc_fast at slow and fast, mode_change and supply) must be rerun with it at every corner before the pending rows can be set from its figures.

@@ -89,4 +89,4 @@ The first conversion after reset is the one that adc_fast misses (the dc_fast_ty
 
 ## Planted fault: a narrow comparator pair
 
-The circuit fault that the model must catch is the comparator's NMOS input pair written with W = 2 in place of 20 (tests/faults/narrow_comparator_pair.patch, `fails = "spec:model_sndr"`). In a scratch copy with the patch applied, `signoff sim signoff/filadder.toml model --corner fast` gave 55.10 and 55.14 dB for draws 1 and 2, against 56 dB, and then stopped at draw 3, whose ramp with its fixed margin of 32 LSB did not reach code 1023. The fault's comparator offset is large enough to pass that margin: it was -35.8 to -34.6 mV (about 30 LSB) over the common-mode range in draw 2. The ramp is now centred on the draw's mean comparator offset, so a draw with a large offset is measured instead of stopping the bench.
+The circuit fault that the model must catch is the comparator's NMOS input pair written with W = 2 in place of 20 (tests/faults/narrow_comparator_pair.patch, `fails = "spec:model_sndr"`). In a scratch copy with the patch applied, `signoff sim signoff/filadder.toml model --corner fast` gave 55.10 and 55.14 dB for draws 1 and 2, against 56 dB, and then stopped at draw 3, whose ramp with its fixed margin of 32 LSB did not reach code 1023. The fault's comparator offset is large enough to pass that margin: it was -35.8 to -34.6 mV (about 30 LSB) over the common-mode range in draw 2. The ramp is now centred on the draw's mean comparator offset, so a draw with a large offset is measured instead of stopping the bench. With that change the same fault run at fast (commit 2ebb2c6 with the patch applied) finished all ten draws at 48.19 to 55.20 dB, so model_sndr missed at 48.19 dB (draw 3, with an SFDR of 58.0 dB).
