@@ -24,8 +24,7 @@ def transistor_codes(folder, header_path, netlist_path):
     text = (model_bench.ROOT / "benches" / "adc_fast.sp").read_text().replace("$ROOT", str(model_bench.ROOT))
     # the run folder is the working directory, so the deck's own includes are made absolute
     text = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {model_bench.ROOT / match[1]}", text, flags=re.MULTILINE)
-    title, _, body = text.partition("\n")
-    deck = "\n".join([title] + ladder_dnl.header_lines(header_path, netlist_path) + [body])
+    deck = model_bench.with_header(text, header_path, netlist_path)
     names = [f"code_{index}" for index in range(len(INPUTS_LSB))]
     figures = read_figures(ladder_dnl.run_deck(folder, "adc_fast", deck), names, "max_error_lsb")
     return [int(round(figures[name])) for name in names]

@@ -56,9 +56,9 @@ def draw_header(header, seed):
     return text
 
 
-def deck_from_bench(path, header_path, netlist_path):
-    """A bench deck of the project with the header and cells included below its title."""
-    title, _, body = Path(path).read_text().partition("\n")
+def with_header(text, header_path, netlist_path):
+    """A deck's text with the run's header and cells included below its title."""
+    title, _, body = text.partition("\n")
     return "\n".join([title] + ladder_dnl.header_lines(header_path, netlist_path) + [body])
 
 
@@ -90,7 +90,7 @@ def comparator_offset(folder, header_path, netlist_path, vdd):
     names = [f"common_mode_v_step{step}" for step in range(steps)]
     names += [f"offset_mv_step{step}" for step in range(steps)] + ["offset_change_lsb"]
     figures = run_checked(folder, "comparator_offset",
-                          deck_from_bench(ROOT / "benches" / "comparator_offset.sp", header_path, netlist_path),
+                          with_header((ROOT / "benches" / "comparator_offset.sp").read_text(), header_path, netlist_path),
                           names, "offset_change_lsb")
     vcm = 0.82 * vdd
     pairs = []
@@ -103,8 +103,7 @@ def comparator_offset(folder, header_path, netlist_path, vdd):
 
 def comparator_deck(header_path, netlist_path, gain_path):
     circuit = (ROOT / "benches" / "comparator_noise.sp").read_text().split(".control")[0]
-    title, _, body = circuit.partition("\n")
-    lines = [title] + ladder_dnl.header_lines(header_path, netlist_path) + [body]
+    lines = [with_header(circuit, header_path, netlist_path)]
     lines += [".control", "set num_threads=1",
               "ac lin 1 1k 1k", "let gain_low = abs(v(x1.plus)-v(x1.minus))",
               "ac dec 40 1k 10g", "let gain = abs(v(x1.plus)-v(x1.minus))",

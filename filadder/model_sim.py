@@ -207,20 +207,29 @@ def convert(params_path, inputs, seed, folder, slow=False):
 
     if not codes_path.exists():
         raise ModelError(f"the model wrote no codes ({codes_path})")
-    codes = {}
-    for number, line in enumerate(codes_path.read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 3 or fields[0] != "code" or not all(f.isdigit() for f in fields[1:]):
-            raise ModelError(f"{codes_path}:{number}: unreadable line {line!r}")
-        frame, code = int(fields[1]), int(fields[2])
-        if frame in codes or not 0 <= frame < len(frames) or code >= CODES:
-            raise ModelError(f"{codes_path}:{number}: unexpected line {line!r}")
-        codes[frame] = code
+    codes = read_codes(codes_path)
+    outside = [frame for frame in codes if frame >= len(frames)]
+    if outside:
+        raise ModelError(f"{codes_path}: a code for frame {outside[0]}, beyond the {len(frames)} frames run")
     missing = [frame for frame in range(1, len(frames)) if frame not in codes]
     if missing:
         raise ModelError(f"the model gave no code for {len(missing)} of {len(inputs)} inputs "
                          f"(first missing: input {missing[0] - 1})")
     return [codes[frame] for frame in range(1, len(frames))]
+
+
+def read_codes(path):
+    """The codes of a model run's code file, keyed by the number of their hold."""
+    codes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != "code" or not all(f.isdigit() for f in fields[1:]):
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}")
+        frame, code = int(fields[1]), int(fields[2])
+        if frame in codes or code >= CODES:
+            raise ModelError(f"{path}:{number}: unexpected line {line!r}")
+        codes[frame] = code
+    return codes
 
 
 def main(argv=None):

@@ -15,20 +15,11 @@ import numpy as np
 
 from filadder import spectrum
 from filadder.model_bench import SINE_CYCLES, SINE_SAMPLES
-
-
-def read_codes(path):
-    codes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 3 or fields[0] != "code":
-            raise ValueError(f"{path}:{number}: expected 'code HOLD VALUE', got '{line}'")
-        codes.append(int(fields[2]))
-    return codes
+from filadder.model_sim import ModelError, read_codes
 
 
 def main(folder, output):
-    codes = read_codes(Path(folder) / "model" / "sine" / "model_codes.txt")
+    codes = [code for _, code in sorted(read_codes(Path(folder) / "model" / "sine" / "model_codes.txt").items())]
     figures = spectrum.analyse(codes, bits=10, cycles=SINE_CYCLES, samples=SINE_SAMPLES)
     values = np.asarray(codes, dtype=float)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
@@ -50,5 +41,5 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     try:
         main(sys.argv[1], sys.argv[2])
-    except (OSError, ValueError, spectrum.SpectrumError) as error:
+    except (OSError, ValueError, ModelError, spectrum.SpectrumError) as error:
         sys.exit(f"plot_spectrum: {error}")
