@@ -29,7 +29,7 @@ Vin vin_src 0 pwl(0 {vin0}
 + {thold0 + 5*tframe + 30n} {vin5} {thold0 + 5*tframe + 40n} {vin6}
 + {thold0 + 6*tframe + 30n} {vin6} {thold0 + 6*tframe + 40n} {vin7})
 
-.options method=gear klu bypass=1
+.options method=gear klu
 .tran 0.2n {thold0 + 8*tframe + 0.3u} 0 1n
 .save v(clk) v(xdut.xsh.reset_n) v(xdut.gp9) v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 

@@ -20,7 +20,7 @@ Vin vin_src 0 pwl(0 {vin0}
 + {tdone0 + 50n} {vin0} {tdone0 + 60n} {vin1}
 + {tdone0 + tframe + 50n} {vin1} {tdone0 + tframe + 60n} {vin2})
 
-.options method=gear klu bypass=1
+.options method=gear klu
 .tran 0.5n {tdone0 + 2*tframe + 1u} 0 2n
 .save v(vdd) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 

@@ -21,10 +21,6 @@ Cn xn 0 2p
 X1 xn xp clk strobe_en out ib vdd 0 comparator
 Cload out 0 10f
 
-* At the default reltol the latch threshold of a mismatched sample moves by up to 0.6 mV with the
-* timestep. At 1e-4 it agrees with a 20 ps step within 10 uV.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 op

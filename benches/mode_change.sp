@@ -25,7 +25,7 @@ Vspeed speed_src 0 pwl(0 {vdd} {tslow} {vdd} {tslow + 1n} 0 {tfast} 0 {tfast + 1
 Vin vin_src 0 pwl(0 {vin_fast} {tslow} {vin_fast} {tslow + 10n} {vin_slow}
 + {tfast - 1u} {vin_slow} {tfast - 1u + 10n} {vin_fast})
 
-.options method=gear klu bypass=1
+.options method=gear klu
 .tran 0.5n {tfast_clock + 9*frame*tclk + 1u} 0 2n
 .save v(vdd) v(speed) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
