@@ -71,6 +71,7 @@ clean:
 	rm -rf build
 
 # a ten-section M-2M divider of identical units at the three corners, saturated and triode
+TRIODE_UNIT := $(shell sed -n '/^\.subckt m2m_unit/,/^\.ends/s/.* w=\([0-9.]*\) l=\([0-9.]*\) .*/\1\/\2/p' cells/m2m_ladder.spice)
 division:
 	mkdir -p build/division
 	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/division/.spiceinit
@@ -79,7 +80,7 @@ division:
 		ngspice -b ../../tests/cases/m2m_division.sp 2>&1 | grep '^ratio_' > saturated.txt; \
 		ngspice -b ../../tests/cases/m2m_division_triode.sp 2>&1 | grep '^ratio_' > triode.txt; \
 		test $$(wc -l < saturated.txt) -eq 10 && test $$(wc -l < triode.txt) -eq 10 || exit 1; \
-		echo "$$corner: leg current over its binary share, saturated 48/2 nfet_01v8 | triode 8/4 nfet_01v8_lvt"; \
+		echo "$$corner: leg current over its binary share, saturated 48/2 nfet_01v8 | triode $(TRIODE_UNIT) nfet_01v8_lvt"; \
 		paste saturated.txt triode.txt | awk '{printf "  bit %s  %9.5f  %9.5f\n", substr($$1, 7), $$3, $$6}'; \
 	done | tee division.log
 
@@ -94,9 +95,10 @@ crossings: cosim layout
 	$(PYTHON) -m scripts.crossings_table $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner)))
 
 # the gain error over the ten mismatch samples at each corner, recorded in doc/gain_error.md
+JOBS ?= 4
 gain: cosim layout
 	rm -rf build/gain
 	for corner in tt slow fast; do \
-		signoff sim $(SIGNOFF_CONFIG) ladder_dnl --corner $$corner --samples 10 -j 4 --out build/gain/$$corner || true; \
+		signoff sim $(SIGNOFF_CONFIG) ladder_dnl --corner $$corner --samples 10 -j $(JOBS) --out build/gain/$$corner || true; \
 	done
 	$(PYTHON) -m scripts.gain_table build/gain/tt build/gain/slow build/gain/fast

@@ -1,7 +1,7 @@
 * triode unit, every gate at vdd: i = f(vs) - f(vd) holds in these cards only out of saturation
 .subckt m2m_unit d g s b
-* about 2.5 kohm at 1.8 v, 0.3 v of overdrive left at the slow corner
-XM d g s b sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* r_unit 2.47 kohm at tt; 2.25 times the area of 8/4 so the trim held from tt stays within 0.3 lsb at slow
+XM d g s b sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends
 
 * trim unit, 1/16 of the main conductance in a quarter of its area
@@ -17,6 +17,7 @@ XM d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2
 + tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 vss
 
 * main sections, bottom is node 9
+* nominal at tt, buses at 0.6 v and 80 ua: bottom 0.405 v, n0 0.600 v, pool 0.538 v, bit 9 0.37 % light
 Xstatic9 mid9 vdd bottom vss m2m_unit
 Xswp9 busp gp9 mid9 vss m2m_unit
 Xswn9 busn gn9 mid9 vss m2m_unit
@@ -70,7 +71,7 @@ Xswn0 busn gn0 mid0 vss m2m_unit
 Xendlower endmid vdd n0 vss m2m_unit
 Xendupper busn vdd endmid vss m2m_unit
 
-* trim pool, 46 main units over the trim network's 18 units of input resistance: p = 1/65 at tt
+* trim pool, 46 main units over the trim network's 18 units of input resistance: p = 1/65.17 at tt
 Xpool0 q0 vdd bottom vss m2m_unit
 Xpool1 q1 vdd q0 vss m2m_unit
 Xpool2 q2 vdd q1 vss m2m_unit

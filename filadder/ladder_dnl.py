@@ -29,7 +29,7 @@ TYPICAL_TEMP = 27
 TYPICAL_VDD = 1.8
 BUS_V = 0.6
 REFERENCE_UA = 80
-# the trim pool's share of the reference current at tt, which the load resistors restore
+# the trim pool's share of the reference current that the load resistors restore (1/65.17 at tt with 12/6 units)
 POOL_SHARE = 1 / 64.92
 END = "ladder_dc_done"
 

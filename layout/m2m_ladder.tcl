@@ -10,8 +10,8 @@ erase
 snap internal
 
 # unit sizes (um)
-array set width {main 8 trim 1}
-array set length {main 4 trim 8}
+array set width {main 12 trim 1}
+array set length {main 6 trim 8}
 set sd 0.29
 set gap 1.6
 set extend 0.4
@@ -23,12 +23,14 @@ set sheet(m1) 0.125
 set sheet(m2) 0.125
 set sheet(m3) 0.047
 set sheet(m4) 0.047
+set sheet(m5) 0.029
 set cut(via1) {4.5 0.055 0.15 0.17}
 set cut(via2) {3.41 0.04 0.2 0.2}
 set cut(via3) {3.41 0.06 0.2 0.2}
+set cut(via4) {0.38 0.19 0.8 0.8}
 
-# budget: 1e-4 of the unit's own resistance (2.5 kohm main, 16 times that for trim)
-array set budget {main 0.25 trim 4.0}
+# budget: 1e-4 of the unit's own resistance (2.47 kohm main at tt, 16 times that for trim)
+array set budget {main 0.247 trim 3.95}
 
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -95,8 +97,9 @@ proc origin {name} {
     return [list [expr {$bx + $pos*$pitchx}] [rowy $blk $row]]
 }
 
-# ladder block: sections named by the callers' node lists
-proc ladder {blk kind nodes mids gates ends bus statics} {
+# ladder block: sections named by the callers' node lists; with gather, each static unit and its
+# switch pair stand at the columns that bring the section centroids closest together
+proc ladder {blk kind nodes mids gates ends bus statics {gather 0}} {
     set n [llength $nodes]
     for {set j 1} {$j <= $n - 1} {incr j} {
         set lower [lindex $nodes [expr {$j - 1}]]
@@ -125,14 +128,19 @@ proc ladder {blk kind nodes mids gates ends bus statics} {
         regsub {static} $name swp swp
         regsub {static} $name swn swn
         set pos [expr {$i + 1}]
+        set other $i
+        if {$gather} {
+            set pos [expr {$i % 2 ? $i : $i + 1}]
+            set other [expr {$pos + 1}]
+        }
         if {$i % 2 == 0} {
             place $name $kind $blk $pos 3 $mid $node vdd
             place $swp $kind $blk $pos 4 busp $mid $gp
-            place $swn $kind $blk $i 4 busn $mid $gn
+            place $swn $kind $blk $other 4 busn $mid $gn
         } else {
             place $name $kind $blk $pos 1 $node $mid vdd
             place $swp $kind $blk $pos 0 $mid busp $gp
-            place $swn $kind $blk $i 0 $mid busn $gn
+            place $swn $kind $blk $other 0 $mid busn $gn
         }
     }
 }
@@ -149,7 +157,7 @@ for {set bit 9} {$bit >= 0} {incr bit -1} {
     lappend gates [list gp$bit gn$bit]
     lappend statics static$bit
 }
-ladder main main $nodes $mids $gates {endmid endlower endupper} busn $statics
+ladder main main $nodes $mids $gates {endmid endlower endupper} busn $statics 1
 
 # pool chain, folded by columns left of the ladder
 set slots {{0 2} {0 1} {0 0}}
@@ -438,16 +446,9 @@ foreach key [lsort [array names plates]] {
         set n1 [cuts via1 [expr {$v2 - $v1}] [expr {$g2 - $g1}]]
         set e1 [expr {$band1 + 0.05}]
         set e2 [expr {$band2 - 0.05}]
-        # magic keeps via1 and via2 apart (both hold metal2), so a bus plate takes via1 and via3
-        # near the unit and via2 in the outer part of the band
-        set split ""
-        if {$net in {busp busn}} {
-            set split [expr {$side eq "lower" ? $e1 + 2.2 : $e2 - 2.2}]
-            if {$side eq "lower"} { set e2 $split } else { set e1 $split }
-        }
         rect via1 $v1 $e1 $v2 $e2
         incr n1 [cuts via1 [expr {$v2 - $v1}] [expr {$e2 - $e1}]]
-        set terminal($name,$side) [list $net $blk $chan $x $n1 $v1 $v2 $g1 $g2 $band1 $band2 [expr {$b2 - $b1}] $e1 $e2 $split]
+        set terminal($name,$side) [list $net $blk $chan $x $n1 $v1 $v2 $g1 $g2 $band1 $band2 [expr {$b2 - $b1}] $e1 $e2]
     }
 }
 
@@ -596,61 +597,6 @@ foreach blk [array names block] {
 rect metal1 $vddx1 $vddy $vddx2 [expr {$vddy + 0.6}]
 lappend padrow [list vdd metal1 [expr {$vddx1 + 0.1}] [expr {$vddy + 0.3}]]
 
-# bus planes: busp on metal3, busn on metal4, over every block
-set px1 1e9
-set py1 1e9
-set px2 -1e9
-set py2 -1e9
-foreach blk [array names block] {
-    lassign $frame($blk) f1 f2 f3 f4
-    set px1 [expr {min($px1, $f1)}]
-    set py1 [expr {min($py1, $f2)}]
-    set px2 [expr {max($px2, $f3)}]
-    set py2 [expr {max($py2, $f4)}]
-}
-rect metal3 $px1 $py1 $px2 $py2
-rect metal4 $px1 $py1 $px2 $py2
-
-array set stack {}
-foreach key [array names terminal] {
-    lassign [split $key ,] name side
-    lassign $terminal($key) net blk chan x n1 v1 v2 g1 g2 band1 band2 height e1 e2 split
-    if {$net ni {busp busn}} continue
-    if {$side eq "lower"} {
-        set f1 [expr {$split + 0.1}]
-        set f2 [expr {$band2 - 0.05}]
-    } else {
-        set f1 [expr {$band1 + 0.05}]
-        set f2 [expr {$split - 0.1}]
-    }
-    set lo [expr {min($g1, $f1, $e1) - 0.1}]
-    set hi [expr {max($g2, $f2, $e2) + 0.1}]
-    if {$net eq "busn"} {
-        unerase metal3 [expr {$v1 - 0.6}] [expr {$lo - 0.5}] [expr {$v2 + 0.6}] [expr {$hi + 0.5}]
-        rect metal3 [expr {$v1 - 0.05}] $lo [expr {$v2 + 0.05}] $hi
-        rect via3 $v1 $g1 $v2 $g2
-        rect via3 $v1 $e1 $v2 $e2
-    }
-    rect via2 $v1 $f1 $v2 $f2
-    set ohm [expr {[lindex $cut(via1) 0] / $n1}]
-    set ohm [expr {$ohm + [cutohm via2 [expr {$v2 - $v1}] [expr {$f2 - $f1}]]}]
-    if {$net eq "busn"} {
-        set n3 [expr {[cuts via3 [expr {$v2 - $v1}] [expr {$g2 - $g1}]] + [cuts via3 [expr {$v2 - $v1}] [expr {$e2 - $e1}]]}]
-        set ohm [expr {$ohm + [lindex $cut(via3) 0] / $n3}]
-    }
-    set stack($name) [list $net $ohm [expr {($v1 + $v2)/2.0}] [expr {($lo + $hi)/2.0}]]
-}
-
-# bus ports at the middle of the main switches
-set sx {}
-foreach name [array names stack] {
-    if {[lindex $unit($name) 0] ne "main"} continue
-    lappend sx [lindex $stack($name) 2]
-}
-set portx [expr {([tcl::mathfunc::min {*}$sx] + [tcl::mathfunc::max {*}$sx]) / 2.0}]
-set porty [expr {[rowy main 2] + 2.0}]
-lappend padrow [list busp metal3 $portx $porty] [list busn metal4 $portx $porty]
-
 # pool link from pool45 to the split block, metal2 and metal3
 proc bandof {blk chan net} {
     foreach band $::bands {
@@ -668,20 +614,24 @@ set my1 [expr {$my1 + 0.2}]
 set my2 [expr {$my2 - 0.2}]
 lassign $frame(split) g1 g2 gapleft
 lassign $frame(main) gapright
-set wide 12.0
+set wide 22.0
 set wy [expr {($sy1 + $sy2) / 2.0}]
 set segments [list \
     [list $sx2 $gapleft $sy1 $sy2] \
     [list $gapleft $gapright [expr {$wy - $wide/2}] [expr {$wy + $wide/2}]] \
     [list $gapright $mx1 $my1 $my2]]
-unerase metal3 [expr {$sx2 - 1.0}] [expr {$wy - $wide/2 - 1.0}] [expr {$mx1 + 1.0}] [expr {$wy + $wide/2 + 1.0}]
+# metal3 keeps the link's full width over the main block's edge, where no other metal3 lies
 set m2ohm 0
 set m3ohm 0
 foreach segment $segments {
     lassign $segment x1 x2 y1 y2
     rect metal2 [expr {$x1 - 0.01}] $y1 [expr {$x2 + 0.01}] $y2
-    rect metal3 [expr {$x1 - 0.01}] $y1 [expr {$x2 + 0.01}] $y2
     set m2ohm [expr {$m2ohm + $sheet(m2) * ($x2 - $x1) / ($y2 - $y1)}]
+    if {$x1 >= $gapleft} {
+        set y1 [expr {$wy - $wide/2}]
+        set y2 [expr {$wy + $wide/2}]
+    }
+    rect metal3 [expr {$x1 - 0.01}] $y1 [expr {$x2 + 0.01}] $y2
     set m3ohm [expr {$m3ohm + $sheet(m3) * ($x2 - $x1) / ($y2 - $y1)}]
 }
 set via2ohm 0
@@ -705,7 +655,7 @@ proc wire {layer x1 y1 x2 y2 w} {
     return [expr {$::sheet(m1) * abs($x2 - $x1) / $w}]
 }
 
-# riser on metal2, with metal3 alongside through a slot in the busp plane
+# riser on metal2, with metal3 alongside
 proc riser {x y1 y2 w w3 top} {
     set m2 [wire metal2 $x $y1 $x $y2 $w]
     if {$w3 <= 0} { return $m2 }
@@ -713,7 +663,6 @@ proc riser {x y1 y2 w w3 top} {
     set hi [expr {max($y1, $y2)}]
     if {$top} { set hi [expr {$hi - $w/2.0 - 0.2}] } else { set lo [expr {$lo + $w/2.0 + 0.2}] }
     set h [expr {$w3 / 2.0}]
-    unerase metal3 [expr {$x - $h - 0.5}] [expr {$lo - 0.5}] [expr {$x + $h + 0.5}] [expr {$hi + 0.5}]
     rect metal3 [expr {$x - $h}] $lo [expr {$x + $h}] $hi
     set v 0
     foreach {a b} [list [expr {$lo + 0.1}] [expr {$lo + 4.0}] [expr {$hi - 4.0}] [expr {$hi - 0.1}]] {
@@ -788,6 +737,159 @@ foreach {net sub splitchan splitside level} {
     set feedrun($net) $runohm
 }
 
+# buses: busp on metal3 in bands beside the main switch rows, doubled on metal4 beyond the busn
+# plane and joined through the middle of the array, busn on a metal5 plane between the bands;
+# the other blocks reach busp on metal4 straps and busn on metal5 ones
+
+# the upper vias of a bus plate stack over its whole face, across the mcon rows that split via1
+proc stackbox {key} {
+    lassign $::terminal($key) net blk chan x n1 v1 v2 g1 g2 band1 band2 height e1 e2
+    set y1 [expr {min($g1, $e1)}]
+    set y2 [expr {max($g2, $e2)}]
+    return [list $net $blk $chan $n1 $v1 $v2 $y1 $y2 [expr {$y1 - 0.1}] [expr {$y2 + 0.1}]]
+}
+
+set buses {}
+foreach key [lsort [array names terminal]] {
+    if {[lindex $terminal($key) 0] in {busp busn}} { lappend buses $key }
+}
+
+# edges of the main switch rows and of the other blocks' bus plates
+set pleft 1e9
+set pright -1e9
+set ptop 1e9
+set pbottom -1e9
+set ntop -1e9
+set nbottom 1e9
+set sidetop -1e9
+set sidebottom 1e9
+array set blocktop {}
+foreach blk [array names block] { set blocktop($blk) -1e9 }
+set nxs {}
+foreach key $buses {
+    lassign [stackbox $key] net blk chan n1 v1 v2 y1 y2 lo hi
+    if {$blk ne "main"} {
+        if {$net eq "busn"} {
+            set sidetop [expr {max($sidetop, $hi)}]
+            set sidebottom [expr {min($sidebottom, $lo)}]
+            set blocktop($blk) [expr {max($blocktop($blk), $hi)}]
+        }
+    } elseif {$net eq "busp"} {
+        set pleft [expr {min($pleft, $v1 - 0.6)}]
+        set pright [expr {max($pright, $v2 + 0.6)}]
+        if {$chan == 0} { set pbottom [expr {max($pbottom, $hi)}] } else { set ptop [expr {min($ptop, $lo)}] }
+    } else {
+        lappend nxs [expr {($v1 + $v2) / 2.0}]
+        set ntop [expr {max($ntop, $hi)}]
+        set nbottom [expr {min($nbottom, $lo)}]
+    }
+}
+set planetop [expr {$ntop + 0.3}]
+set planebottom [expr {$nbottom - 0.3}]
+# the lower band reaches the lowest feed and the upper one is as high, both inside the outline
+set bottomline [expr {$trackbottom - $run - 2 - $run/2.0}]
+set ceiling [expr {$planetop + $planebottom - $bottomline}]
+set sideleft 1e9
+set sidefloor 1e9
+foreach blk [array names block] {
+    set sideleft [expr {min($sideleft, [lindex $frame($blk) 0])}]
+    set sidefloor [expr {min($sidefloor, [lindex $frame($blk) 1])}]
+}
+
+# busp bands, with metal4 beyond the busn plane
+set joinwidth 20.0
+set joinx [expr {($pleft + $pright) / 2.0}]
+set overhang 20.0
+set uppers [list [expr {$planetop + 1.2}] $ceiling]
+set lowers [list $bottomline [expr {$planebottom - 1.2}]]
+rect metal3 $pleft $ptop $pright $ceiling
+rect metal3 $pleft $bottomline $pright $pbottom
+rect metal3 [expr {$joinx - $joinwidth/2}] $pbottom [expr {$joinx + $joinwidth/2}] $ptop
+foreach part [list $uppers $lowers] {
+    lassign $part y1 y2
+    rect metal3 [expr {$pleft - $overhang}] $y1 $pright $y2
+    rect metal4 [expr {$pleft - $overhang}] $y1 $pright $y2
+    rect via3 [expr {$pleft - $overhang + 0.2}] [expr {$y1 + 0.2}] [expr {$pright - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# busn plane over the main array, planes over the other blocks, and straps between them
+lassign $frame(main) fx1 fy1 fx2 fy2
+set straph 14.0
+rect metal5 $pleft $planebottom $fx2 $planetop
+foreach blk [array names block] {
+    if {$blk eq "main"} continue
+    lassign $frame($blk) f1 f2 f3 f4
+    rect metal5 $f1 [expr {$sidebottom - 0.25}] $f3 [expr {$blocktop($blk) + 0.25}]
+}
+set strapn [list [list [expr {$planetop - $straph}] $planetop] \
+    [list [expr {$sidebottom - 0.25}] [expr {$sidebottom - 0.25 + $straph}]]]
+foreach strap $strapn {
+    lassign $strap y1 y2
+    rect metal5 $sideleft $y1 $pleft $y2
+}
+set strapp [list [list [expr {$sidetop + 0.6}] [expr {$vddy - 3.0}]] \
+    [list [expr {$sidefloor - 5.0}] [expr {$sidebottom - 2.0}]]]
+foreach strap $strapp {
+    lassign $strap y1 y2
+    rect metal4 $sideleft $y1 [expr {$pleft - 0.3}] $y2
+}
+# the other blocks' wiring is counted at the narrowest strap of its bus
+array set narrow {}
+foreach net {busn busp} straps [list $strapn $strapp] {
+    set narrow($net) [tcl::mathfunc::min {*}[lmap strap $straps { expr {[lindex $strap 1] - [lindex $strap 0]} }]]
+}
+
+# stacks: busn islands cut holes in the busp bands, and the other blocks' busp plates run out to
+# the metal4 straps on metal3 fingers
+array set stack {}
+set holewidth 0
+foreach key $buses {
+    lassign [split $key ,] name
+    lassign [stackbox $key] net blk chan n1 v1 v2 y1 y2 lo hi
+    set ohm [expr {[lindex $cut(via1) 0] / $n1 + [cutohm via2 [expr {$v2 - $v1}] [expr {$y2 - $y1}]]}]
+    set x [expr {($v1 + $v2) / 2.0}]
+    set y [expr {($lo + $hi) / 2.0}]
+    if {$net eq "busn"} {
+        unerase metal3 [expr {$v1 - 0.6}] [expr {$lo - 0.5}] [expr {$v2 + 0.6}] [expr {$hi + 0.5}]
+        set holewidth [expr {max($holewidth, $v2 - $v1 + 1.2)}]
+        # trim plates are too narrow for a via4 cut, so their metal4 spreads over the neighbours
+        set half [expr {max(($v2 - $v1)/2.0 + 0.05, 1.7)}]
+        rect metal3 [expr {$v1 - 0.05}] $lo [expr {$v2 + 0.05}] $hi
+        rect metal4 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
+        rect via3 $v1 $y1 $v2 $y2
+        rect via4 [expr {$x - $half + 0.1}] [expr {$lo + 0.1}] [expr {$x + $half - 0.1}] [expr {$hi - 0.1}]
+        set ohm [expr {$ohm + [cutohm via3 [expr {$v2 - $v1}] [expr {$y2 - $y1}]] + [cutohm via4 [expr {2*$half - 0.2}] [expr {$hi - $lo - 0.2}]]}]
+    } elseif {$blk eq "main"} {
+        rect metal3 [expr {$v1 - 0.05}] $lo [expr {$v2 + 0.05}] $hi
+    } else {
+        lassign [lindex $strapp [expr {$chan == 0}]] s1 s2
+        set a [expr {$chan == 0 ? $s1 + 0.1 : $lo}]
+        set b [expr {$chan == 0 ? $hi : $s2 - 0.1}]
+        rect metal3 [expr {$v1 - 0.05}] $a [expr {$v2 + 0.05}] $b
+        rect via3 $v1 [expr {$s1 + 0.2}] $v2 [expr {$s2 - 0.2}]
+        set finger [expr {abs(($s1 + $s2)/2.0 - $y)}]
+        set ohm [expr {$ohm + $sheet(m3) * $finger / ($v2 - $v1 + 0.1) + [cutohm via3 [expr {$v2 - $v1}] [expr {$s2 - $s1 - 0.4}]]}]
+        set y [expr {($s1 + $s2) / 2.0}]
+    }
+    rect via2 $v1 $y1 $v2 $y2
+    set stack($name) [list $net $ohm $x $y]
+}
+
+# bus pins: busp across the join, busn at the middle of its main switches; the level above must
+# connect over the whole pin, because the wiring budget counts no spreading into a narrower wire
+array set port {}
+set port(busp) [list $joinx [expr {($pbottom + $ptop) / 2.0}]]
+set port(busn) [list [expr {([tcl::mathfunc::min {*}$nxs] + [tcl::mathfunc::max {*}$nxs]) / 2.0}] [expr {[rowy main 2] + 2.0}]]
+lappend padrow [list busp metal3 {*}$port(busp) [expr {$joinwidth - 0.4}] 4.0] [list busn metal5 {*}$port(busn) 10.0 10.0]
+
+# busp band left at the join between the nearest busn holes, and the plane's size
+set neck [expr {$pright - $pleft}]
+foreach x $nxs {
+    set neck [expr {min($neck, 2*abs($x - $joinx) - $holewidth)}]
+}
+set planeheight [expr {$planetop - $planebottom}]
+set planewidth [expr {$fx2 - $pleft}]
+
 # port labels
 lassign [bandof main 3 bottom] bx1 bx2 by1 by2
 lappend padrow [list bottom metal1 [expr {($bx1 + $bx2)/2.0}] [expr {($by1 + $by2)/2.0}]]
@@ -800,8 +902,10 @@ foreach sub {9 8 7 6} {
 }
 lappend order vss
 foreach item $padrow {
-    lassign $item text layer x y
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    lassign $item text layer x y w h
+    if {$w eq ""} { set w 0; set h 0 }
+    box values [format %.3fum [expr {$x - $w/2.0}]] [format %.3fum [expr {$y - $h/2.0}]] \
+        [format %.3fum [expr {$x + $w/2.0}]] [format %.3fum [expr {$y + $h/2.0}]]
     label $text c $layer
     port make [expr {[lsearch $order $text] + 1}]
 }
@@ -832,11 +936,29 @@ proc side {name net} {
 }
 
 proc busrun {name} {
-    global stack sheet px1 px2 py1 py2 portx porty
+    global stack sheet port
     lassign $stack($name) net ohm x y
-    set layer [expr {$net eq "busp" ? "m3" : "m4"}]
-    set run [expr {$sheet($layer) * (abs($x - $portx) / (0.6*($py2 - $py1)) + abs($y - $porty) / (0.6*($px2 - $px1)))}]
-    return [expr {$ohm + $run}]
+    lassign $port($net) px py
+    if {[lindex $::unit($name) 1] ne "main"} {
+        # the whole way at the width of the narrowest strap
+        set rho [expr {$net eq "busp" ? $sheet(m4) : $sheet(m5)}]
+        return [expr {$ohm + $rho * (abs($x - $px) + abs($y - $py)) / $::narrow($net)}]
+    }
+    if {$net eq "busn"} {
+        return [expr {$ohm + $sheet(m5) * (abs($x - $px) / (0.6*$::planeheight) + abs($y - $py) / (0.6*$::planewidth))}]
+    }
+
+    # busp: from its plate to the metal4, along the band, back through the neck and down the join
+    if {$y > $py} {
+        set edge $::ptop
+        lassign $::uppers outer far
+    } else {
+        set edge $::pbottom
+        lassign $::lowers far outer
+    }
+    set band [expr {[parallel $sheet(m3) $sheet(m4)] / abs($far - $outer)}]
+    set necks [expr {(abs($outer - $y) + abs($outer - $edge)) / $::neck}]
+    return [expr {$ohm + $band * abs($x - $px) / 0.6 + $sheet(m3) * ($necks + abs($edge - $py) / $::joinwidth)}]
 }
 
 proc worst {category value what} {
@@ -909,11 +1031,14 @@ foreach category [lsort [array names worst]] {
     set limit [expr {$kind eq "trim" ? $budget(trim) : $budget(main)}]
     set verdict [expr {$value > $limit ? "FAIL" : "ok"}]
     if {$value > $limit} { set failed 1 }
-    puts [format "wiring %-12s %8.4f ohm (limit %.2f) %s, %s" $category $value $limit $verdict $what]
+    puts [format "wiring %-12s %8.4f ohm (limit %.3f) %s, %s" $category $value $limit $verdict $what]
 }
 
 # outputs
-puts [format "area %.0f um2 (%.1f x %.1f um)" [expr {($px2 - $px1) * ($py2 - $py1)}] [expr {$px2 - $px1}] [expr {$py2 - $py1}]]
+select top cell
+units microns
+lassign [box values] x1 y1 x2 y2
+puts [format "area %.0f um2 (%.1f x %.1f um)" [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 set here [pwd]
 cd $outdir
 save m2m_ladder

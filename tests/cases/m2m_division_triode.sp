@@ -1,11 +1,12 @@
 m2m_division_triode: the same divider of triode units, leg currents against binary
-* nfet_01v8_lvt units of W/L 8/4 with every gate at vdd, the bus held at 0.6 V and 80 uA drawn
-* from the bottom node, so every unit stays out of saturation.
+* the ladder's own unit from cells/m2m_ladder.spice with every gate at vdd, the bus held at 0.6 V
+* and 80 uA drawn from the bottom node, so every unit stays out of saturation.
 * In an ideal divider every printed ratio is 1.
 .include header.spice
+.include ../../cells/m2m_ladder.spice
 
 .subckt unit d g s
-XM d g s 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xunit d g s 0 m2m_unit
 .ends
 
 .subckt section node below mid top vg

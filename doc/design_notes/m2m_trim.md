@@ -18,3 +18,16 @@ symmetric about nominal. The pool lowers the converter's gain by its share of th
 current, which the load resistors compensate.
 
 This was found in the analysis of the plan, before any simulation.
+
+## Trim codes of the W/L 12/6 ladder
+
+The codes below are found at tt by ladder_dnl on the drawn and extracted ladder. The first column is the ladder without mismatch (`signoff run -j 2 signoff/m2m_ladder.toml` on commit edcad22), for the converter benches to hold. The others are the least and greatest code over the ten mismatch samples of `signoff sim signoff/filadder.toml ladder_dnl --samples 10 -j 2` (run by `make gain JOBS=2` on commit 6639e35), which finds the same codes at every corner because it always searches at tt.
+
+| Bit | Without mismatch | Least | Greatest | End stops |
+|---|---|---|---|---|
+| 9 | 158 | 145 | 176 | 0, 255 |
+| 8 | 71 | 65 | 77 | 0, 127 |
+| 7 | 17 | 14 | 19 | 0, 31 |
+| 6 | 8 | 7 | 11 | 0, 15 |
+
+With W/L 8/4 units the codes without mismatch were 160, 71, 17 and 8. No sample came nearer than 79 codes to an end stop on bit 9 or 4 codes on bit 6, and the residual carry error after trim stayed within ±0.031 LSB.
