@@ -97,7 +97,7 @@ Xladder bottom busp busn vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6
 + tn9_5 tp9_6 tn9_6 tp9_7 tn9_7 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4
 + tn8_4 tp8_5 tn8_5 tp8_6 tn8_6 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4
 + tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 0 m2m_ladder
-Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_out vdd 0
+Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow vdd ib_out vdd 0
 + dac_output
 Xsh vin vcm dacp dacn xp xn sample vdd 0 sample_hold
 Xcmp xn xp clk strobe_en out ib_cmp vdd 0 comparator

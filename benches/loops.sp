@@ -91,7 +91,7 @@ Xladderq bottomq buspq busnq vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5
 + gp9 gn9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gp9 gn9 gn8 gp8 gn8 gp8 gn8 gp8
 + gn8 gp8 gn8 gp8 gn8 gp8 gp8 gn8 gn7 gp7 gn7 gp7 gn7 gp7 gn7 gp7 gp7 gn7 gn6 gp6 gn6 gp6 gn6 gp6
 + gp6 gn6 0 m2m_ladder
-Xoutq buspq busnq dacpq dacnq vbusq bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_outq vddq 0 dac_output
+Xoutq buspq busnq dacpq dacnq vbusq bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow vddq ib_outq vddq 0 dac_output
 Cdpq dacpq 0 1p
 Cdnq dacnq 0 1p
 

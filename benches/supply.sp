@@ -13,8 +13,8 @@ supply: average supply current over whole frames, fast then slow mode
 .include benches/converter.spi
 
 * the logic gates, held in d_cosim, draw nothing in the transient, so their share is added
-* below from the flow's report_power at 6 MHz: 14.2 uA at its fast corner, the larger of its
-* two, and a quarter of that, 3.6 uA, at 1.5 MHz
+* below from the flow's report_power at 6 MHz: 15.8 uA at its fast corner, the larger of its
+* two, and a quarter of that, 3.95 uA, at 1.5 MHz
 
 Vin vin_src 0 {vin0}
 Vclk_fast clk_fast 0 pulse(0 {vdd} {tdelay} 0.3n 0.3n {tclk/2 - 0.3n} {tclk})
@@ -22,7 +22,7 @@ Vclk_slow clk_slow 0 pulse(0 {vdd} {tslow + 2*tclk} 0.3n 0.3n {2*tclk - 0.3n} {4
 Bclk clk_src 0 v = time < {tslow} ? v(clk_fast) : v(clk_slow)
 Vspeed speed_src 0 pwl(0 {vdd} {tslow} {vdd} {tslow + 1n} 0)
 
-.options method=gear klu bypass=1
+.options method=gear klu
 .tran 0.5n {tslow + 4*tclk*(3 + 30) + 0.5u} 0 1n
 .save v(vdd) i(Vsupply) v(xdut.sample) v(speed)
 
@@ -53,8 +53,8 @@ end
 meas tran islow avg i(Vsupply) from=$&tstart to=$&tstop
 let analog_fast_ua = -ifast*1e6
 let analog_slow_ua = -islow*1e6
-let idd_fast_ua = analog_fast_ua + 14.2
-let idd_slow_ua = analog_slow_ua + 3.6
+let idd_fast_ua = analog_fast_ua + 15.8
+let idd_slow_ua = analog_slow_ua + 3.95
 echo "analog_fast_ua = $&analog_fast_ua"
 echo "analog_slow_ua = $&analog_slow_ua"
 echo "idd_fast_ua = $&idd_fast_ua"

@@ -153,7 +153,7 @@ Cwdrain drain vss 10f
 Cwbus bus vss 20f
 .ends
 
-.subckt dac_output busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib vdd vss
+.subckt dac_output busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow balance_en ib vdd vss
 Xbias ib slow pb nb vdd vss out_bias
 
 * busn held at vbus, drives dacp

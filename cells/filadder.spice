@@ -8,10 +8,10 @@
 * logic
 Aclock_in [clk rst_n speed cmp] [lclk lrst_n lspeed lcmp] logic_in
 Alogic [lcmp lspeed lrst_n lclk]
-+ [ldone lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0
++ [lbalance_en ldone lcode9 lcode8 lcode7 lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0
 + lslow lstrobe_en lsample ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0] null sar_logic_model
-Alogic_out [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 lsample lstrobe_en lslow]
-+ [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 sample_l strobe_en_l slow_l] logic_out
+Alogic_out [ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 ld9 lsample lstrobe_en lslow lbalance_en]
++ [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 sample_l strobe_en_l slow_l balance_en_l] logic_out
 Acode_out [lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 lcode7 lcode8 lcode9 ldone]
 + [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done] logic_out
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -21,6 +21,7 @@ Acode_out [lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 lcode7 lcode8 lcode9
 Xbuf_sample sample_l sample vdd vss logic_buffer
 Xbuf_strobe strobe_en_l strobe_en vdd vss logic_buffer
 Xbuf_slow slow_l slow vdd vss logic_buffer
+Xbuf_balance balance_en_l balance_en vdd vss logic_buffer
 Xbuf_clk clk clk_buf vdd vss logic_buffer
 * the filters of vcm, vbus and vref/6 are precharged while the pin holds reset
 Xbuf_reset rst_n rst_buf vdd vss logic_buffer
@@ -30,8 +31,8 @@ Xsh vin vcm dacp dacn xp xn sample vdd vss sample_hold
 Xcmp xn xp clk_buf strobe_en cmp ib_cmp vdd vss comparator
 Xbias ibias slow rst_buf vbus vcm ib_cmp ib_ref ib_out vdd vss bias
 Xref vref bottom s rst_buf ib_ref vdd vss refbuf
-Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow ib_out vdd vss
-+ dac_output
+Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow balance_en ib_out vdd
++ vss dac_output
 Xdrv vdd vss d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 t9_0 t9_1 t9_2 t9_3 t9_4 t9_5 t9_6 t9_7 t8_0 t8_1 t8_2
 + t8_3 t8_4 t8_5 t8_6 t7_0 t7_1 t7_2 t7_3 t7_4 t6_0 t6_1 t6_2 t6_3 gp0 gn0 gp1 gn1 gp2 gn2
 + gp3 gn3 gp4 gn4 gp5 gn5 gp6 gn6 gp7 gn7 gp8 gn8 gp9 gn9 tp9_0 tn9_0 tp9_1 tn9_1 tp9_2

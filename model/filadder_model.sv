@@ -9,6 +9,7 @@ module filadder_model (
     output logic       sample,
     output logic       strobe_en,
     output logic       slow,
+    output logic       balance_en,
     output logic [9:0] code,
     output logic       done,
     output logic       cmp,
@@ -43,6 +44,7 @@ module filadder_model (
         .sample(sample),
         .strobe_en(strobe_en),
         .slow(slow),
+        .balance_en(balance_en),
         .code(code),
         .done(done)
     );

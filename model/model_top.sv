@@ -7,7 +7,7 @@ module model_top;
     logic       speed;
     real        vin;
     logic [9:0] d, code;
-    logic       sample, strobe_en, slow, done, cmp;
+    logic       sample, strobe_en, slow, balance_en, done, cmp;
     int         holds;
 
     real        inputs [$];

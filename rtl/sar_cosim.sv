@@ -3,7 +3,7 @@
 // d_cosim sees one input and one output vector, because vlnggen reorders ports
 module sar_cosim (
     input  logic [3:0]  in,
-    output logic [23:0] out
+    output logic [24:0] out
 );
 
     sar_logic logic_core (
@@ -16,7 +16,8 @@ module sar_cosim (
         .strobe_en(out[11]),
         .slow(out[12]),
         .code(out[22:13]),
-        .done(out[23])
+        .done(out[23]),
+        .balance_en(out[24])
     );
 
 endmodule

@@ -9,6 +9,7 @@ module sar_logic (
     output logic       sample,
     output logic       strobe_en,
     output logic       slow,
+    output logic       balance_en,
     output logic [9:0] code,
     output logic       done
 );
@@ -27,6 +28,7 @@ module sar_logic (
     logic       valid;
     logic [2:0] settling;
     logic       track_rise, track_fall;
+    logic       balance_startup, balance_rise, balance_fall;
     logic [9:0] trial;
 
     logic [4:0] last;
@@ -124,25 +126,37 @@ module sar_logic (
         end
     end
 
-    // sampler: rises with cycle 10, falls on the falling edge of the last cycle
+    // sampler and balance loop: the sampler rises with cycle 10 and falls on the falling edge
+    // of the last cycle. balance_en is on through reset and start-up, then in the high phase of
+    // each frame's last track cycle, and it falls with the clock even when a change of speed
+    // cancels that hold. Its start-up term has a flop of its own, so the output is known in
+    // reset before the first falling edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             track_rise <= 1'b0;
             strobe_en <= 1'b0;
+            balance_startup <= 1'b1;
+            balance_rise <= 1'b0;
         end else begin
             track_rise <= cycle_next >= FirstTrack;
             strobe_en <= running && cycle_next < FirstTrack;
+            balance_startup <= !running && startup != 2'd2;
+            balance_rise <= running && cycle_next == last;
         end
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             track_fall <= 1'b1;
-        else
+            balance_fall <= 1'b1;
+        end else begin
             track_fall <= !(cycle == last && !change);
+            balance_fall <= cycle != last;
+        end
     end
 
     assign sample = track_rise & track_fall;
+    assign balance_en = balance_startup | (balance_rise & balance_fall);
     assign d = trial;
     assign slow = !fast;
 

@@ -11,7 +11,7 @@ module logic_bench;
     logic       speed = 1'b1;
     real        vin = 0.0;
     logic [9:0] d, code;
-    logic       sample, strobe_en, slow, done, cmp;
+    logic       sample, strobe_en, slow, balance_en, done, cmp;
     int         holds;
 
     filadder_model converter (.*);
@@ -113,9 +113,9 @@ module logic_bench;
     // done and the code, read in the middle of the cycle
     always @(negedge clk) begin
         // vvp 13 can give $isunknown of a concatenation as true for known bits, so reduce instead
-        if (^{d, sample, strobe_en, slow, code, done} === 1'bx)
-            fail($sformatf("an output of sar_logic is unknown: d %b sample %b strobe_en %b slow %b code %b done %b",
-                           d, sample, strobe_en, slow, code, done));
+        if (^{d, sample, strobe_en, slow, balance_en, code, done} === 1'bx)
+            fail($sformatf("an output of sar_logic is unknown: d %b sample %b strobe_en %b slow %b balance_en %b code %b done %b",
+                           d, sample, strobe_en, slow, balance_en, code, done));
         if (strobe_en === 1'b1 && !(held_since_reset && frame_cycle >= 0 && frame_cycle <= 9))
             fail($sformatf("strobe in cycle %0d %s", frame_cycle, held_since_reset ? "after a hold" : "before the first hold"));
         if (sample === 1'b1 && d !== '0)
@@ -194,8 +194,9 @@ module logic_bench;
         held_since_reset = 1'b0;
         withheld = 0;
         #1;
-        if (done !== 1'b0 || sample !== 1'b0 || strobe_en !== 1'b0 || d !== '0)
-            fail($sformatf("in reset done %b sample %b strobe_en %b d %0d", done, sample, strobe_en, d));
+        if (done !== 1'b0 || sample !== 1'b0 || strobe_en !== 1'b0 || d !== '0 || balance_en !== 1'b1)
+            fail($sformatf("in reset done %b sample %b strobe_en %b d %0d balance_en %b",
+                           done, sample, strobe_en, d, balance_en));
         speed = random_below(2);
         half_period = speed ? FastHalf : SlowHalf;
         repeat (2 + random_below(4)) @(posedge clk);

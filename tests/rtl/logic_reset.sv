@@ -9,23 +9,23 @@ module logic_reset;
     logic       speed = 1'bx;
     logic       cmp = 1'bx;
     logic [9:0] d, code;
-    logic       sample, strobe_en, slow, done;
+    logic       sample, strobe_en, slow, balance_en, done;
 
     sar_logic dut (.*);
 
     integer      seed;
-    logic [23:0] unknown = '0;
+    logic [24:0] unknown = '0;
     real         half_period;
     bit          clock_on = 1'b0;
 
     // every output bit that has ever been X or Z
     task automatic look(input string when);
-        logic [23:0] outputs;
-        outputs = {d, sample, strobe_en, slow, code, done};
-        for (int k = 0; k < 24; k++) begin
+        logic [24:0] outputs;
+        outputs = {balance_en, d, sample, strobe_en, slow, code, done};
+        for (int k = 0; k < 25; k++) begin
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1 && !unknown[k]) begin
                 unknown[k] = 1'b1;
-                $display("unknown output bit %0d (d, sample, strobe_en, slow, code, done from 23 down) %s at %0.1f ns",
+                $display("unknown output bit %0d (balance_en, d, sample, strobe_en, slow, code, done from 24 down) %s at %0.1f ns",
                          k, when, $realtime);
             end
         end

@@ -9,7 +9,7 @@ The script runs `make finish` in a fresh folder ($SIGNOFF_DIR under signoff, bui
 
 ## Design
 
-Synthesis (Yosys with read_slang) maps against the platform's typical view (tt_025C_1v80), as the stock flow does, and gives 186 cells and 2,064 um2, of which 38 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 86.955 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 303 cells, including 80 tap cells, 35 buffers from port buffering and timing repair and 9 clock tree cells. The cells cover 2,598 um2, which is 38.7 % of the 6,719 um2 core. The netlist contains no conb_1 tie cell.
+Synthesis (Yosys with read_slang) maps against the platform's typical view (tt_025C_1v80), as the stock flow does, and gives 190 cells and 2,128 um2, of which 41 are flip-flops. The floorplan is sized from that area at 30 % utilisation and an aspect ratio of 1, which gives a die of 88.22 um square with a 2 um core margin. After placement, timing repair, the clock tree and routing the block holds 322 cells, including 96 tap cells, 32 buffers from port buffering and timing repair and 8 clock tree cells (5 buffers and 3 dummy loads). The cells cover 2,700 um2, which is 39.5 % of the 6,832 um2 core. The netlist contains no conb_1 tie cell.
 
 ## Clock and ports
 
@@ -35,7 +35,7 @@ Both Liberty files are read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib 
 
 The SDC applies `set_timing_derate -early 0.95` and `set_timing_derate -late 1.05`, which scale every cell and net delay, on clock and data paths alike, by 5 %. OpenSTA's derate has no corner argument, so the same factors hold at both corners. Each stage of the flow writes the SDC forward with write_sdc, and the derate survives into 6_1_fill.sdc, which the final report loads. The per-corner slack is written by flow/corners.tcl (POST_FINAL_REPORT_TCL) in that same session to reports/6_corners.rpt. The script reads derate_pct from 6_1_fill.sdc and fails if either derate line is missing or the two differ in size.
 
-A one-off check confirms that the derate is in force. A separate OpenROAD session loaded 6_final.odb, 6_final.sdc and 6_final.spef with both corners, reproduced the four slack figures below exactly, and gave 47.143, 0.828, 49.043 and 0.113 ns once the derate was reset to 1.0.
+A one-off check on the block of commit 1c20560, before `balance_en` was added, confirmed that the derate is in force. A separate OpenROAD session loaded 6_final.odb, 6_final.sdc and 6_final.spef with both corners, reproduced that run's four slack figures (47.011, 0.779, 49.006 and 0.0984 ns) exactly, and gave 47.143, 0.828, 49.043 and 0.113 ns once the derate was reset to 1.0. The check has not been repeated on the present block.
 
 ## Power
 
@@ -43,10 +43,10 @@ Power is the flow's own report_power at each corner, with the activity set by fl
 
 | Corner | Total power | Current at the corner's supply |
 |---|---|---|
-| slow (1.60 V) | 18.6 uW | 11.6 uA |
-| fast (1.95 V) | 27.7 uW | 14.2 uA |
+| slow (1.60 V) | 20.7 uW | 12.9 uA |
+| fast (1.95 V) | 30.8 uW | 15.8 uA |
 
-The bench prints the fast corner's figure as power_uw. Both are within the 15 uA that the architecture plans for the logic. The supply bench, whose transient holds the logic in d_cosim and so draws nothing for it, adds the larger of the two, 14.2 uA, in fast mode, and a quarter of it, 3.6 uA, in slow mode at 1.5 MHz, in place of its earlier estimate of 10 and 2.5 uA.
+The bench prints the fast corner's figure as power_uw. The fast corner's figure is 0.8 uA above the 15 uA that the architecture plans for the logic. Sequential cells and the clock tree take 44 % and 43 % of it. The estimate moves by several per cent with synthesis alone: the same logic with the `balance_en` registers in blocks of their own (commit b7d3f31) gave 28.5 and 19.1 uW, and the logic before `balance_en` 27.7 and 18.6 uW. The supply bench, whose transient holds the logic in d_cosim and so draws nothing for it, adds 14.2 uA in fast mode and a quarter of it, 3.6 uA, in slow mode at 1.5 MHz. Those figures come from the run before `balance_en` was added, and the present logic draws 15.8 uA, or 3.95 uA at 1.5 MHz.
 
 ## Results
 
@@ -54,16 +54,16 @@ The bench prints the fast corner's figure as power_uw. Both are within the 15 uA
 |---|---|---|
 | route_violations | 0 | 0 |
 | derate_pct | 5 | at least 5 |
-| setup_slack_slow_ns | 47.011 | at least 0 |
-| hold_slack_slow_ns | 0.779 | at least 0 |
-| setup_slack_fast_ns | 49.006 | at least 0 |
-| hold_slack_fast_ns | 0.0984 | at least 0 |
-| power_uw | 27.7 | none |
-| power_slow_uw | 18.6 | none |
+| setup_slack_slow_ns | 47.056 | at least 0 |
+| hold_slack_slow_ns | 0.7874 | at least 0 |
+| setup_slack_fast_ns | 49.016 | at least 0 |
+| hold_slack_fast_ns | 0.1018 | at least 0 |
+| power_uw | 30.8 | none |
+| power_slow_uw | 20.7 | none |
 
-Run: `signoff sim signoff/filadder.toml flow --corner tt` on commit 1c20560, which took 126 s. The same figures came from `env HOME= python3 flow/run.py` in an empty build/flow on the same commit, in 169 s on a busier machine. The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads and the hot slow view took 184 s, so more threads do not help a block this small.
+Run: `make flow` (`python3 flow/run.py` in build/flow) on commit 6bf8ae8, which took 99 s. The run on commit b7d3f31, which differs only in how the `balance_en` registers are grouped, also met every row (0 violations, 47.075, 0.7847, 49.023 and 0.1003 ns). The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads and the hot slow view took 184 s, so more threads do not help a block this small.
 
-The worst setup path at both corners runs from the falling-edge register track_fall to the sample output, which has half a period less the output budget. The worst hold path at both corners is the settling[2] register feeding itself. At the fast corner it ends just below the 0.1 ns repair margin.
+The worst setup path at both corners runs from the falling-edge register track_fall to the sample output, which has half a period less the output budget. The path from balance_fall to the balance_en output has the same budget. The worst hold path at both corners is the code[1] register feeding itself. At the fast corner it ends at the 0.1 ns repair margin.
 
 ## Not covered
 

@@ -1,6 +1,6 @@
 # Real-number model and logic bench
 
-The model (model/filadder_model.sv) is the converter's analog side written as real-valued equations around the RTL. It instantiates `sar_logic` itself, so every trial code, strobe, hold and done comes from the logic that goes into the circuit. The DAC level of every code, the comparator offset, the settling and the noise come from a parameter file, and Icarus runs it (`iverilog -g2012`). filadder/model_sim.py writes the parameter file, compiles the model into a run folder and returns one code for each input.
+The model (model/filadder_model.sv) is the converter's analog side written as real-valued equations around the RTL. It instantiates `sar_logic` itself, so every trial code, strobe, hold and done comes from the logic that goes into the circuit. The model has no balance loop, so it passes `balance_en` out as a port and uses it for nothing. The DAC level of every code, the comparator offset, the settling and the noise come from a parameter file, and Icarus runs it (`iverilog -g2012`). filadder/model_sim.py writes the parameter file, compiles the model into a run folder and returns one code for each input.
 
 ## Equations
 
@@ -58,13 +58,13 @@ Each seed starts in a random mode, changes the speed pin just after the first re
 | change to slow mode | from the third rising edge after the pin moves, the frame in progress and the next whole frame give no done and the one after gives done, and `slow` follows by that edge |
 | change to fast mode | the same with seven whole frames withheld, the eighth giving done |
 | change before the first rising edge after the release of reset | the new mode is taken before the first frame, which gives done |
-| reset at a random point of a frame, with a random speed pin | outputs at their reset values, no done before the first hold, the first held input gets its done, `slow` follows the pin before the first frame |
+| reset at a random point of a frame, with a random speed pin | outputs at their reset values (`balance_en` high), no done before the first hold, the first held input gets its done, `slow` follows the pin before the first frame |
 | steady frames | tracking starts in cycle 10 and the hold follows cycle 11 or 29, strobes only in cycles 0 to 9 after a hold, the DAC at code 0 while tracking |
-| every falling clock edge | no output of `sar_logic` is X or Z |
+| every falling clock edge | no output of `sar_logic`, `balance_en` included, is X or Z |
 
 The bench counts a failure for every broken check and also when a case was never reached or fewer than 100 codes were checked. It prints `failures = N`.
 
-The reset test (tests/rtl/logic_reset.sv) drives `sar_logic` alone. In each of 16 trials it asserts reset with the clock, the speed pin and the comparator unknown, runs the clock in reset, and releases reset at a random phase with a random speed pin while the comparator stays unknown until its first strobe. It then watches every output bit for 90 clock cycles and prints the number of output bits that were X or Z at any check as `reset_unknowns = N`.
+The reset test (tests/rtl/logic_reset.sv) drives `sar_logic` alone. In each of 16 trials it asserts reset with the clock, the speed pin and the comparator unknown, runs the clock in reset, and releases reset at a random phase with a random speed pin while the comparator stays unknown until its first strobe. It then watches all 25 output bits for 90 clock cycles and prints the number of output bits that were X or Z at any check as `reset_unknowns = N`.
 
 filadder/logic_bench.py exits non-zero when a simulation fails or when a figure line is missing or appears twice.
 
@@ -72,10 +72,10 @@ filadder/logic_bench.py exits non-zero when a simulation fails or when a figure 
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit bf5575c |
+| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit 6bf8ae8 |
 | reset_unknowns | 0 | the same |
 | codes checked | 724 | the same |
-| failures with tests/faults/done_after_speed_change.patch | 68 | the same command in a scratch clone of commit bf5575c with the patch applied |
+| failures with tests/faults/done_after_speed_change.patch | 68 | `python3 -m filadder.logic_bench` in a scratch copy of commit 6bf8ae8 with the patch applied |
 
 The planted fault drops the clearing of `valid` on a change of speed, so the first whole frame in the new mode raises done. Every one of its failures is a done in a withheld frame (read with the bench's limit of 20 messages a seed raised). A change made within the seven withheld frames of an earlier change to fast mode finds `valid` already clear, so the 71 changes acted on in the four seeds give 68 failures.
 
