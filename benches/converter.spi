@@ -1,6 +1,6 @@
 * the converter with its bench around it: supply ramp, reference, bias current, reset,
 * and the trim codes that ladder_dnl picks at tt for the ladder without mismatch
-* (160, 71, 17 and 8 for bits 9 to 6), and the balance code that loops finds at tt (66). The deck sets fclk and trst, and drives clk_src,
+* (158, 71, 17 and 8 for bits 9 to 6), and the balance code that loops finds at tt (66). The deck sets fclk and trst, and drives clk_src,
 * speed_src and vin_src.
 .param tclk = {1/fclk}
 .param tdelay = {tclk/2}
@@ -18,6 +18,6 @@ Rspeed speed_src speed 1k
 Rin vin_src vin 1k
 
 Xdut vdd 0 vin vref ibias clk rst_n speed
-+ 0 0 0 0 0 vdd 0 vdd vdd vdd vdd 0 0 0 vdd vdd 0 0 0 vdd 0 0 0 vdd
++ 0 vdd vdd vdd vdd 0 0 vdd vdd vdd vdd 0 0 0 vdd vdd 0 0 0 vdd 0 0 0 vdd
 + 0 vdd 0 0 0 0 vdd
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done filadder

@@ -47,11 +47,11 @@ Rd9 dsrc9 d9 100
 
 * trim codes of the ladder without mismatch at tt, balance code found by loops at tt
 Vt9_0 t9_0 0 0
-Vt9_1 t9_1 0 0
-Vt9_2 t9_2 0 0
-Vt9_3 t9_3 0 0
-Vt9_4 t9_4 0 0
-Vt9_5 t9_5 0 {vdd}
+Vt9_1 t9_1 0 {vdd}
+Vt9_2 t9_2 0 {vdd}
+Vt9_3 t9_3 0 {vdd}
+Vt9_4 t9_4 0 {vdd}
+Vt9_5 t9_5 0 0
 Vt9_6 t9_6 0 0
 Vt9_7 t9_7 0 {vdd}
 Vt8_0 t8_0 0 {vdd}

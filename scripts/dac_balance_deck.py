@@ -19,8 +19,8 @@ RESET_TIME = 2e-6
 LOGIC_DELAY = "0.21n"
 RAMP = "0.3n"
 
-# the held trim codes of bits 9 to 6 (160, 71, 17, 8) and the balance code (66)
-TRIMS = {"t9": 160, "t8": 71, "t7": 17, "t6": 8}
+# the held trim codes of bits 9 to 6 (158, 71, 17, 8) and the balance code (66)
+TRIMS = {"t9": 158, "t8": 71, "t7": 17, "t6": 8}
 TRIM_WIDTHS = {"t9": 8, "t8": 7, "t7": 5, "t6": 4}
 BALANCE_CODE = 66
 
