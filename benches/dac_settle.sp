@@ -22,6 +22,9 @@ Xbuf_sample sample_src sample vdd 0 logic_buffer
 Xbuf_slow slow_src slow vdd 0 logic_buffer
 * strobe_en stays low, so the comparator loads the summing nodes without kicking them
 Xbuf_strobe strobe_src strobe_en vdd 0 logic_buffer
+* balance integrator on as in reset, off from the hold
+Vbalance balance_src 0 pwl(0 {vdd} {thold} {vdd} {thold + 0.3n} 0)
+Xbuf_balance balance_src balance_en vdd 0 logic_buffer
 
 * code 0, then 1023 at the first trial, then 0 again
 Vd0 dsrc0 0 pwl(0 0 {tup} 0 {tup + 0.3n} {vdd} {tdown} {vdd} {tdown + 0.3n} 0)
@@ -80,7 +83,8 @@ Vbal6 bal6 0 {vdd}
 Vrst rst_n 0 {vdd}
 
 * input at mid scale
-Vin vin_src 0 {vref/2}
+* the top input, so the hold pulls dacp furthest below busn at code 0
+Vin vin_src 0 {0.99*vref}
 Rin vin_src vin 1k
 
 Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vdd 0 bias
@@ -97,14 +101,14 @@ Xladder bottom busp busn vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6
 + tn9_5 tp9_6 tn9_6 tp9_7 tn9_7 tp8_0 tn8_0 tp8_1 tn8_1 tp8_2 tn8_2 tp8_3 tn8_3 tp8_4
 + tn8_4 tp8_5 tn8_5 tp8_6 tn8_6 tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4
 + tn7_4 tp6_0 tn6_0 tp6_1 tn6_1 tp6_2 tn6_2 tp6_3 tn6_3 0 m2m_ladder
-Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow vdd ib_out vdd 0
+Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow balance_en ib_out vdd 0
 + dac_output
 Xsh vin vcm dacp dacn xp xn sample vdd 0 sample_hold
 Xcmp xn xp clk strobe_en out ib_cmp vdd 0 comparator
 
 .options method=gear
 .tran 0.1n {tend}
-.save v(xp) v(xn) v(s) v(busp) v(busn)
+.save v(xp) v(xn) v(s) v(busp) v(busn) v(dacp)
 
 .control
 set num_threads=1
@@ -144,12 +148,27 @@ meas tran s_base avg v(s) from=$&tbase_from to=$&tbase_to
 meas tran s_trial find v(s) at=$&tup
 let hold_step_mv = 1e3*(s_trial - s_base)
 
+* hold with the top input, busn cascode and balance at the msb strobe
+let tstrobe = tup + tclk/2
+let hold_window = (time ge thold) * (time lt tup)
+let dacp_min = vecmin(v(dacp) + 10*(1 - hold_window))
+let hold_dacp_min_v = dacp_min
+meas tran busn_base avg v(busn) from=$&tbase_from to=$&tbase_to
+let busn_min = vecmin(v(busn) + 10*(1 - hold_window))
+let hold_bus_dip_mv = 1e3*(busn_base - busn_min)
+meas tran busp_strobe find v(busp) at=$&tstrobe
+meas tran busn_strobe find v(busn) at=$&tstrobe
+let msb_imbalance_uv = 1e6*(busp_strobe - busn_strobe)
+
 let half_lsb_mv = half_lsb*1e3
 echo "half_lsb_mv = $&half_lsb_mv"
 echo "up_ns = $&up_ns"
 echo "down_ns = $&down_ns"
 echo "settle_ns = $&settle_ns"
 echo "hold_step_mv = $&hold_step_mv"
+echo "hold_dacp_min_v = $&hold_dacp_min_v"
+echo "hold_bus_dip_mv = $&hold_bus_dip_mv"
+echo "msb_imbalance_uv = $&msb_imbalance_uv"
 * waveform for the datasheet plot
 wrdata settle.txt diff
 .endc

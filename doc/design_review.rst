@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added four cases (R13 to R16),
 and design work found one more (R17). A review of the revised plan, which moved the ladder
-into the triode region, added R18 to R25.
+into the triode region, added R18 to R25, and a review of the converter around the
+drawn ladder added R26 to R30.
 Each row gives the failing case, its severity, the fix, and the run that covers it. A
 cover marked pending is listed in ``signoff/pending`` with its reason.
 
@@ -212,3 +213,49 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - The filters of vref/6, vcm and vbus are precharged while reset is held, and the
        wake-up time is stated in the datasheet.
      - ``mode_change`` converts a full-scale input first after reset at every corner
+   * - R26
+     - The converter benches were not converged. At ngspice's default tolerance with its
+       bypass option, adc_fast read 71 for the first input at tt where the converged run
+       reads 67.
+     - blocks the requirement
+     - reltol = 1e-4 for every bench, set once in the ``[spice]`` options of both sign-off
+       configurations, and no bypass in any deck. One run of each converter bench and of
+       ``dac_balance`` at reltol = 1e-5 with half the maximum step is recorded.
+     - the recorded convergence runs (doc/design_notes/converter.md,
+       doc/design_notes/dac_balance.md); those not made yet are pending
+   * - R27
+     - The buses are out of balance at the strobes while converting (+2 to +3 mV in the
+       first frame after reset, -0.5 to -1.6 mV later). The balance loop reaches its
+       static figure only by settling at each code, which it cannot do within a
+       conversion.
+     - blocks the requirement
+     - The balance integrator acts only while ``balance_en`` is high, that is in reset
+       and in the last track cycle with the DAC at code 0. The bus regulators need at
+       least 72 dB of DC gain.
+     - ``dac_balance`` (row ``bus_balance``, pending); ``loops`` prints
+       ``bus_gain_min_db`` (row ``bus_gain``, pending)
+   * - R28
+     - With the standing current cut fourfold in slow mode the busp cascode runs from a
+       few to 83 uA, so its gate moves 110 to 130 mV between the end codes and the
+       bus balance in slow mode needs more regulator gain than in fast mode.
+     - likely to miss a row
+     - At least 72 dB in both modes, or a standing current cut only twofold in slow
+       mode.
+     - ``dac_balance`` in slow mode (``bus_imbalance_slow_uv``); ``loops`` in both modes
+       (pending with R27)
+   * - R29
+     - The hold with the top input pulls dacp below busn at code 0, so the busn cascode
+       conducts backwards and busn dips before the MSB trial.
+     - margin
+     - The bus loops must recover from the dip within the first trial. The bottom-plate
+       step can be slowed, or dacp kept higher, if they do not.
+     - ``dac_settle`` with an input of 0.99 vref, which prints ``hold_dacp_min_v``,
+       ``hold_bus_dip_mv`` and ``msb_imbalance_uv`` at the slow and fast corners
+   * - R30
+     - The MSB window leaves out the preamplifier's pole. A DAC that settles to 0.5 LSB
+       in 75 ns leaves 0.44 LSB at the decision behind a 7.5 ns pole.
+     - margin
+     - ``dac_settle`` aims at 68 ns at xp - xn against its 100 ns row, and the model
+       settles through both poles.
+     - ``dac_settle`` at the slow corner (row ``dac_settle``, pending); the model's
+       settling terms
