@@ -366,7 +366,11 @@ end
 destroy all
 
 * bus and balance loops, both modes, five codes
+* The busp loop also closes through the balance integrator while balance_en is high, as here,
+* so its gain at 10 hz is not the regulator's own. The busn loop has the same amplifier cell
+* and no such path, so it alone sets bus_gain_min_db.
 set other = 1000
+set gain_min = 1000
 foreach sl 0 1
 alterparam slow=$sl
 set mode = fast
@@ -403,6 +407,11 @@ while k < points
     let margin = 180 + phase[k-1] + a*(phase[k]-phase[k-1])
   end
   let k = k + 1
+end
+let dc_gain = magnitude[0]
+echo busn_gain_{$mode}_code{$code}_db = $&dc_gain
+if dc_gain < $gain_min
+  set gain_min = "$&dc_gain"
 end
 if crossings = 1
   echo busn_pm_{$mode}_code{$code}_deg = $&margin
@@ -460,6 +469,8 @@ while k < points
   end
   let k = k + 1
 end
+let dc_gain = magnitude[0]
+echo busp_gain_with_balance_{$mode}_code{$code}_db = $&dc_gain
 if crossings = 1
   echo busp_pm_{$mode}_code{$code}_deg = $&margin
   echo busp_pm_{$mode}_code{$code}_ugf_hz = $&unity
@@ -512,6 +523,12 @@ else
 end
 destroy all
 end
+end
+
+if $gain_min < 1000
+  echo bus_gain_min_db = $gain_min
+else
+  echo bus_gain_min_db: FAIL as no busn loop gain was read
 end
 
 if $other > -1000

@@ -53,7 +53,7 @@ The deck uses ngspice's default sparse solver. From the operating point with res
 
 ## Results
 
-Runs: `signoff sim signoff/filadder.toml dac_balance --corner tt|slow|fast --schematic` (the ladder's schematic) on commit fe154d7 (the present dac_output, whose integrator does not use `balance_en` yet). The convergence run is the deck that signoff assembled for the tt run, copied into a scratch folder with `.options reltol=1e-5` added after the configuration's options and the maximum step halved (0.5 ns in fast mode, 1 ns in slow mode), and run by ngspice with the same initialisation file. ngspice printed `reltol (current) = 1e-05` after each of its two transients. CPU times are the user time of each run.
+Runs: `signoff sim signoff/filadder.toml dac_balance --corner tt|slow|fast --schematic` (the ladder's schematic) on commit fe154d7 (a commit of an earlier session that was not kept, whose dac_output is that of commit 19fbe21 and does not use `balance_en` inside). The convergence run is the deck that signoff assembled for the tt run, copied into a scratch folder with `.options reltol=1e-5` added after the configuration's options and the maximum step halved (0.5 ns in fast mode, 1 ns in slow mode), and run by ngspice with the same initialisation file. ngspice printed `reltol (current) = 1e-05` after each of its two transients. CPU times are the user time of each run.
 
 | Figure | tt | slow | fast | tt, reltol 1e-5, half step |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ In every search busp − busn starts about 1 to 1.3 mV negative at the MSB strob
 
 ## Converter with balance_en
 
-`signoff sim signoff/filadder.toml adc_fast --corner tt --schematic`, on commit b7d3f31 with `balance_en` wired from the logic to dac_output, converted the eight inputs to 71, 195, 260, 507, 575, 702, 763 and 957 (ideal 64, 192, 259, 508, 576, 704, 764 and 960), so max_error_lsb = 7 and the rows dc_fast_typ and dc_fast stay open. reset_margin_ns was 83.79 and the run took 13.5 min of CPU. The present dac_output does not use the pin yet, so the run shows that the converter still converts with the wider d_cosim vector and the new buffer, and nothing about gating the balance loop. The logic of commit b7d3f31 differs from the present one only in how the `balance_en` registers are grouped. A scratch deck with the d_cosim library alone (clock, reset and comparator input from ideal sources, not kept) showed `balance_en` falling with the first rising edge of `sample` at 1.417 us and the next pulse from 1.583 to 1.667 us, the last of which is the falling edge of `sample`.
+`signoff sim signoff/filadder.toml adc_fast --corner tt --schematic`, on commit b7d3f31 (not kept), with `balance_en` wired from the logic to dac_output, converted the eight inputs to 71, 195, 260, 507, 575, 702, 763 and 957 (ideal 64, 192, 259, 508, 576, 704, 764 and 960), so max_error_lsb = 7 and the rows dc_fast_typ and dc_fast stay open. reset_margin_ns was 83.79 and the run took 13.5 min of CPU. The present dac_output does not use the pin yet, so the run shows that the converter still converts with the wider d_cosim vector and the new buffer, and nothing about gating the balance loop. The logic of commit b7d3f31 differs from the present one only in how the `balance_en` registers are grouped. A scratch deck with the d_cosim library alone (clock, reset and comparator input from ideal sources, not kept) showed `balance_en` falling with the first rising edge of `sample` at 1.417 us and the next pulse from 1.583 to 1.667 us, the last of which is the falling edge of `sample`.
 
 ## Design history
 

@@ -46,7 +46,7 @@ Power is the flow's own report_power at each corner, with the activity set by fl
 | slow (1.60 V) | 20.7 uW | 12.9 uA |
 | fast (1.95 V) | 30.8 uW | 15.8 uA |
 
-The bench prints the fast corner's figure as power_uw. The fast corner's figure is 0.8 uA above the 15 uA that the architecture plans for the logic. Sequential cells and the clock tree take 44 % and 43 % of it. The estimate moves by several per cent with synthesis alone: the same logic with the `balance_en` registers in blocks of their own (commit b7d3f31) gave 28.5 and 19.1 uW, and the logic before `balance_en` 27.7 and 18.6 uW. The supply bench, whose transient holds the logic in d_cosim and so draws nothing for it, adds 14.2 uA in fast mode and a quarter of it, 3.6 uA, in slow mode at 1.5 MHz. Those figures come from the run before `balance_en` was added, and the present logic draws 15.8 uA, or 3.95 uA at 1.5 MHz.
+The bench prints the fast corner's figure as power_uw. The fast corner's figure is 0.8 uA above the 15 uA that the architecture plans for the logic. Sequential cells and the clock tree take 44 % and 43 % of it. The estimate moves by several per cent with synthesis alone: the same logic with the `balance_en` registers in blocks of their own (commit b7d3f31, not kept) gave 28.5 and 19.1 uW, and the logic before `balance_en` 27.7 and 18.6 uW. The supply bench, whose transient holds the logic in d_cosim and so draws nothing for it, adds the fast corner's 15.8 uA in fast mode and a quarter of it, 3.95 uA, in slow mode at 1.5 MHz.
 
 ## Results
 
@@ -61,7 +61,7 @@ The bench prints the fast corner's figure as power_uw. The fast corner's figure 
 | power_uw | 30.8 | none |
 | power_slow_uw | 20.7 | none |
 
-Run: `make flow` (`python3 flow/run.py` in build/flow) on commit 6bf8ae8, which took 99 s. The run on commit b7d3f31, which differs only in how the `balance_en` registers are grouped, also met every row (0 violations, 47.075, 0.7847, 49.023 and 0.1003 ns). The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads and the hot slow view took 184 s, so more threads do not help a block this small.
+Run: `make flow` (`python3 flow/run.py` in build/flow) on commit b8224c2, which took 154 s of wall time while eight simulations shared the cores. A version of the logic that grouped the `balance_en` registers in blocks of their own (commit b7d3f31, not kept) also met every row (0 violations, 47.075, 0.7847, 49.023 and 0.1003 ns). The flow runs with two threads (NUM_CORES = 2). An earlier run with eight threads and the hot slow view took 184 s, so more threads do not help a block this small.
 
 The worst setup path at both corners runs from the falling-edge register track_fall to the sample output, which has half a period less the output budget. The path from balance_fall to the balance_en output has the same budget. The worst hold path at both corners is the code[1] register feeding itself. At the fast corner it ends at the 0.1 ns repair margin.
 

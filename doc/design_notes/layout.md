@@ -8,7 +8,7 @@ The script also computes the wiring resistance of every leg and series path from
 
 ![layout](../m2m_ladder_layout.png)
 
-The figure is made by scripts/plot_layout.py from the GDS of the build above (commit a36ca51). It shows diffusion, poly, met1 and met2 filled, met3 hatched, and met4 (purple) and met5 (black) in outline.
+The figure is made by scripts/plot_layout.py from the GDS of the build above (commit a36ca51, a commit of an earlier session that was not kept, whose layout script and ladder netlist are those of commit 6c5ac00). It shows diffusion, poly, met1 and met2 filled, met3 hatched, and met4 (purple) and met5 (black) in outline.
 
 ## Floorplan
 
@@ -49,7 +49,7 @@ The pins are rectangles: busp 19.6 x 4 um across the join, busn 10 x 10 um at th
 
 The wiring capacitance of both buses, extracted by `signoff extract signoff/m2m_ladder.toml m2m_ladder` (the sign-off deck, capacitance only) and summed over every capacitor between the bus and each kind of net in build/extracted/m2m_ladder.spice:
 
-| Bus | Coupled to | Full planes (d945af2) | Bands and plane (a36ca51) |
+| Bus | Coupled to | Full planes (d945af2, not kept) | Bands and plane (a36ca51) |
 |---|---|---|---|
 | busp | vss and substrate | 0.905 pF | 0.565 pF |
 | busp | busn | 4.457 pF | 0.250 pF |
@@ -127,7 +127,7 @@ Worst paths, as printed by `make layout`:
 | trim leg | 3.12 ohm | 3.95 | tendlower7 to tendupper7 and busp, through its riser |
 | trim series | 3.49 ohm | 3.95 | feed of r9_7 from the split block |
 
-These are from commit a36ca51. The busp figure is not among the script's printed lines. It was read from a copy of the script that printed every main leg. With full bus planes (commit d945af2) the worst main leg was 0.231 ohm (endlower to endupper) and the worst trim leg 1.15 ohm (dump5 to dumpp5b).
+These are from commit a36ca51. The busp figure is not among the script's printed lines. It was read from a copy of the script that printed every main leg. With full bus planes (commit d945af2, not kept) the worst main leg was 0.231 ohm (endlower to endupper) and the worst trim leg 1.15 ohm (dump5 to dumpp5b).
 
 ## Verification
 
@@ -151,7 +151,7 @@ These are the figures of the ladder with full bus planes, to the last digit. lad
 
 The extraction holds capacitance only, so the wiring resistance enters the simulated figures through nothing but the script's budget above.
 
-With full bus planes the buses' wiring capacitance grew with the larger units, from 5.64 pF (busp) and 3.85 pF (busn), 3.49 pF of it between them, with W/L 8/4 units (commit 07e21d8) to the full-plane figures in the table under Buses.
+With full bus planes the buses' wiring capacitance grew with the larger units, from 5.64 pF (busp) and 3.85 pF (busn), 3.49 pF of it between them, with W/L 8/4 units (commit 07e21d8, not kept) to the full-plane figures in the table under Buses.
 
 ## Problems met
 
@@ -171,4 +171,4 @@ The first count of a busp run gave 0.150 ohm for swp9 where the finite-differenc
 
 A busp plane over the inside of the main array (rows 1 to 3) in place of the bands was built and extracted once. It gave busp 1.44 pF, 0.65 pF of it to the ladder's nodes, against 1.18 pF for the bands at that stage, so the bands were kept.
 
-The bands and plane of commit 4bd8aa5 gave busp 1.20 pF, busn 0.95 pF and 0.31 pF between them. Narrower busn met4 islands in the trim blocks, met5 over each side block only up to its own plates, 1.2 um between the busp met4 and the busn met5 edges, and an upper busp band no taller than the lower one (commit a36ca51) brought these to the figures above.
+The bands and plane of commit 4bd8aa5 (not kept) gave busp 1.20 pF, busn 0.95 pF and 0.31 pF between them. Narrower busn met4 islands in the trim blocks, met5 over each side block only up to its own plates, 1.2 um between the busp met4 and the busn met5 edges, and an upper busp band no taller than the lower one (commit a36ca51) brought these to the figures above.

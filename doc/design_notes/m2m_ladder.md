@@ -53,7 +53,7 @@ Mismatch weighs more at the slow corner, where the overdrive of the units is abo
 | W/L 12/6 | `signoff sim signoff/filadder.toml ladder_dnl --schematic --samples 10`, unit changed in a scratch copy, tt | 0.14 LSB | none |
 | W/L 12/6 | the same, slow | 0.29 LSB (sample 3) | none |
 | W/L 12/6 | the same, fast | 0.24 LSB (sample 5) | none |
-| W/L 12/6 | `signoff sim signoff/filadder.toml ladder_dnl --samples 10 -j 2`, run by `make gain JOBS=2` on commit 6639e35, extracted ladder, tt | 0.074 LSB (sample 6) | none |
+| W/L 12/6 | `signoff sim signoff/filadder.toml ladder_dnl --samples 10 -j 2`, run by `make gain JOBS=2` on commit 6639e35 (a commit of an earlier session that was not kept, whose ladder netlist is that of commit 6c5ac00, drawn with full bus planes), extracted ladder, tt | 0.074 LSB (sample 6) | none |
 | W/L 12/6 | the same, slow | 0.391 LSB (sample 5) | none |
 | W/L 12/6 | the same, fast | 0.182 LSB (sample 5) | none |
 

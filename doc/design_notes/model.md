@@ -72,10 +72,10 @@ filadder/logic_bench.py exits non-zero when a simulation fails or when a figure 
 
 | Figure | Value | Run |
 |---|---|---|
-| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit 6bf8ae8 |
+| failures | 0 | `signoff sim signoff/filadder.toml logic --corner tt`, commit b8224c2 |
 | reset_unknowns | 0 | the same |
 | codes checked | 724 | the same |
-| failures with tests/faults/done_after_speed_change.patch | 68 | `python3 -m filadder.logic_bench` in a scratch copy of commit 6bf8ae8 with the patch applied |
+| failures with tests/faults/done_after_speed_change.patch | 68 | `python3 -m filadder.logic_bench` in a scratch copy of commit b8224c2 with the patch applied |
 
 The planted fault drops the clearing of `valid` on a change of speed, so the first whole frame in the new mode raises done. Every one of its failures is a done in a withheld frame (read with the bench's limit of 20 messages a seed raised). A change made within the seven withheld frames of an earlier change to fast mode finds `valid` already clear, so the 71 changes acted on in the four seeds give 68 failures.
 
