@@ -82,7 +82,7 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | Cell | Function |
 |---|---|
 | `sample_hold` | bootstrapped NMOS switch onto C_S+ (cap_mim_m3_1), bottom-plate switch, dummy C_S-, coupling caps C_D+ and C_D-, reset switches of xp and xn |
-| `m2m_ladder` | ten-section M-2M divider of triode nfet_01v8_lvt units (W/L 8/4), each leg a static unit under a pair of switch units, trim pool and M-2M trim sub-ladders of W/L 1/8 units for bits 9 to 6 |
+| `m2m_ladder` | ten-section M-2M divider of triode nfet_01v8_lvt units (W/L 12/6), each leg a static unit under a pair of switch units, trim pool and M-2M trim sub-ladders of W/L 1/8 units for bits 9 to 6 |
 | `dac_driver` | transistor buffers to the switch gates from the rail that ties the static gates, trim steering logic |
 | `dac_output` | bus amplifiers and nfet_01v8_lvt cascodes holding busn at vbus and busp at busn, balance amplifier with its trim, standing currents, load resistors |
 | `refbuf` | two-stage Miller op-amp forcing vref/6 across R_ref through M_s, divider filter precharged during reset |
@@ -103,7 +103,7 @@ means that everything that failed is listed in `signoff/pending` with its reason
 | rst_n | input | asynchronous reset, active low |
 | speed | input | 1 fast, 0 slow |
 | t9_0..t9_7, t8_0..t8_6, t7_0..t7_4, t6_0..t6_3 | input | static trim codes of bits 9 to 6, 1/16 LSB a step (about ±8, ±4, ±1 and ±0.5 LSB) |
-| bal0..bal6 | input | static balance trim of the bus amplifiers, code 64 nominal |
+| bal0..bal6 | input | static balance trim of the bus amplifiers, middle code 64 |
 | code0..code9 | output | result, updated at the end of each conversion |
 | done | output | high for one clock cycle when the code is updated |
 

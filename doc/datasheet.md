@@ -77,10 +77,11 @@ is not removed at its cause; done is withheld until it has settled.
 ## Trim
 
 Each trimmed bit has a sub-ladder of binary branches fed from a pool branch at the
-ladder's bottom node, which takes p = 1/64.92 of the reference current at tt. A branch
+ladder's bottom node, which takes p = 1/65.17 of the reference current at tt. A branch
 follows its bit when its trim bit is 1 and the bit's complement when it is 0, so the trim
 moves the bit's weight symmetrically about nominal in steps of 1/16 LSB. The load
-resistors are 3·R_ref/(1 - p), which restores the gain that the pool takes.
+resistors are 3·R_ref/(1 - p) with p = 1/64.92, which restores the gain that the pool
+takes within 0.006 %.
 
 | Trim | Pins | Range | Step | Middle code |
 |---|---|---|---|---|
@@ -96,8 +97,8 @@ with the bits below it set, and the gain of each trim branch, and picks the code
 bring each carry step to one LSB, starting from bit 6 (filadder/trim.py). Bit 9 also
 takes up the scale error of bits 8 to 6, so its range is the widest. The balance trim
 sets the bus amplifiers' offset, and is found at tt in fast mode with the buses at code
-512. For a ladder without mismatch the codes are 160, 71, 17 and 8 for bits 9 to 6 and
-64 for the balance.
+512. For a ladder without mismatch the codes are 158, 71, 17 and 8 for bits 9 to 6 and
+66 for the balance.
 
 ## Results
 

@@ -86,3 +86,25 @@ The converter benches were then run without ngspice's bypass option, with the de
 | adc_slow, fast | 64, 575, 958 | 2 LSB | 4 LSB |
 
 Without bypass the first conversion after reset in fast mode moves from 71 to 67, and the slow mode reads 957 or 958 for 960.3 LSB, as the two-frame runs above predicted. dc_fast would then be met at tt (3 LSB) and dc_slow at tt and fast, while dc_fast_typ (3 against 2 LSB) and dc_slow at slow (4 LSB, again the first conversion after reset) still miss. A run took 22 min against 17 min with bypass, on a shared machine. The change is not made yet, because every converter bench (adc_fast at slow and fast, mode_change and supply) must be rerun with it at every corner before the pending rows can be set from its figures.
+
+## Converged runs with the W/L 12/6 ladder
+
+Every bench now runs at reltol = 1e-4 without bypass, set in the configuration's `[spice]` options. The runs below are `signoff sim signoff/filadder.toml BENCH --corner CORNER` of commit a98ac11 (adc_fast) and b8224c2 (adc_slow, mode_change, supply), with the ladder extracted and the trims held at 158, 71, 17 and 8 and the balance at 66. Up to eleven simulations shared the eight cores.
+
+| Bench, corner | Codes | Error |
+|---|---|---|
+| adc_fast, tt | 71, 195, 260, 507, 575, 703, 763, 957 | 7 LSB |
+| adc_slow, tt | 65, 574, 957 | 3 LSB |
+| adc_slow, slow | 67, 574, 957 | 3 LSB |
+| adc_slow, fast | 64, 575, 958 | 2 LSB |
+
+dc_slow is met at every corner. The first conversion after reset in fast mode reads 71 for 64.3 LSB again, where the W/L 8/4 ladder without bypass read 67, and the other seven inputs lie within 3 LSB. dac_settle gives 237 ns at slow and 157 ns at fast on the same commit (doc/design_notes/dac_output.md), against the 83 ns window of the MSB.
+
+### Convergence
+
+For each convergence run the deck that signoff assembled for the tt run was copied with its netlist and initialisation file into a scratch folder, `.options reltol=1e-5` was added after the configuration's options line, and the maximum time step was halved. ngspice ran it in that folder with the same initialisation file.
+
+| Bench at tt | reltol 1e-4 | reltol 1e-5, half the maximum step |
+|---|---|---|
+| adc_fast, codes (1 ns step, 0.5 ns) | 71, 195, 260, 507, 575, 703, 763, 957 | 71, 195, 260, 507, 575, 703, 763, 957 |
+| adc_fast, reset_margin_ns | 83.81 | 83.82 |

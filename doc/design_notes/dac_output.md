@@ -119,3 +119,34 @@ The down step of the versions with a large zero resistor is set by the common le
 ### Phase margin against settling, 1.2 pF and 16 kΩ
 
 The crossings runs of this revision (doc/crossings.md) gave other_loops_pm of 42.6° at ff_passives_high, set by the busn loop at code 1023 in fast mode, which crossed at 34 MHz. The high resistors raise the gain above the zero, and with the cascode gate's own capacitance the zero resistor places a pole near the crossover. A retune to a 1.2 pF gate capacitor with a 16 kΩ zero resistor, with the balance trim reference lengthened to 17.5 µm (about 1/70 of pb), was run on the schematic in a scratch copy that was not committed. It gave other_loops_pm of 62.4°, 66.5° and 58.8° at tt, slow and fast and 70.1° at ff_passives_high, a balance trim step of 14.6 µV at tt and 19.4 µV at ff_passives_high, and a trim range of about ±0.93 mV at tt (64 steps of 14.6 µV). dac_settle rose to 190.9 ns at the slow corner and was 133.6 ns at the fast corner. The retune is not taken yet, because it trades 56 ns of settling at the slow corner and the trim range for the phase margin, and the conversion benches have not been run on it.
+
+### W/L 12/6 units and the hold with the top input
+
+With the ladder's units at W/L 12/6 the switch gates carry 2.25 times the channel charge of the 8/4 units, and the drawn ladder puts about 16 pF on the bottom and mid nodes. dac_settle now also converts the top input (0.99 vref), so the hold pulls dacp below busn at code 0 before the first trial. `signoff sim signoff/filadder.toml dac_settle` on commit b8224c2 (extracted ladder, every other block a schematic) gave:
+
+| Figure | slow | fast |
+|---|---|---|
+| up_ns | 124.6 | 122.2 |
+| down_ns | 237.1 | 156.6 |
+| hold_dacp_min_v | 0.450 | 0.477 |
+| hold_bus_dip_mv | 16.7 | 24.8 |
+| msb_imbalance_uv | -4276 | -1534 |
+
+The return to code 0 is now the slower step, and busp - busn is millivolts at the MSB strobe, 83 ns after the trial. Scratch runs of the slow corner on the extracted ladder traced the mechanism. The slow fall of `drv_skew` keeps the old switch on for 12 to 20 ns, the channel charge of the switches that turn on kicks the idle bus up by 100 to 230 mV, the regulator winds up against it and unwinds with a time constant of 20 to 30 ns, and the ladder's capacitance then recharges through the cascode. Those scratch runs needed an initialisation file with `set ngbehavior=hsa`, because the same deck without it gave 227.7 ns where signoff's run gave 171.1 ns.
+
+### Two-stage bus amplifier, not kept
+
+A branch of an earlier session replaced the output of each bus amplifier with a second stage: an lvt pair with an 8 uA tail into a folded cascode with a cascoded mirror, then a PMOS common-source stage of 24 uA, with a 0.58 pF Miller capacitor and a zero resistor switched longer in slow mode. The balance integrator was gated by `balance_en` with a follower that parked its input. On the schematic the loops bench gave a bus gain of 86.7, 83.6 and 82.4 dB and a smallest margin of 65.7, 63.3 and 58.1 deg at tt, slow and fast, and dac_output drew 185.5 and 49.1 uA in fast and slow mode at tt against 119.8 and 33.6 uA. On the extracted ladder dac_settle at slow gave 171.1 ns for the up step and 154.1 ns for the return, with a hold dip of 2.19 mV and 56.9 uV of bus imbalance at the MSB strobe, and dac_balance gave 2209 uV at tt and 2658 uV at slow. The gain closed the static error but not the transient one, which the switch charge and the ladder's capacitance set, so the branch was not kept, and its commits were lost with it.
+
+### Balance integrator gated by balance_en, not kept
+
+A branch of this revision put a switch (nfet W/L 1/0.15, with a half-width dummy on the held side) between the balance amplifier's first stage and the node that carries the second stage's gate and the Miller network, closed while `balance_en` is high, and a second switch (0.5/0.15) that parks the first stage's output on the diode node while it is low. The loops bench, with `balance_en` high, gave the same balance margins (88.6 to 89.3 deg), crossovers, trim codes and other_loops_pm within 0.02 deg. Opening and closing the switches moved corr by 29 to 71 uV, about 2 uV at busp. `signoff sim signoff/filadder.toml dac_balance --corner tt` (extracted ladder) gave:
+
+| Figure | continuous integrator (commit 19fbe21) | gated integrator |
+|---|---|---|
+| bus_imbalance_max_uv | 1298.5 | 7506.5 |
+| bus_imbalance_fast_uv | 1298.5 | 2002.4 |
+| bus_imbalance_slow_uv | 337.3 | 7506.5 |
+| msb_settle_error_lsb | 3.47 | 3.21 |
+
+Two faults made it worse. The second stage's gate needs 71 mV less at a quarter of the current, so when `slow` rises with the integrator held, the charge on the Miller capacitor carries corr down by 82 mV, and each 333 ns window of slow mode removes only about 4.5 % of that step. Every change of speed does the same. In fast mode busp - busn is still -0.5 to -1.2 mV in the balance window at code 0, because the bus regulators have not settled, so the gated loop integrates a dynamic error too, which the free-running integrator had partly cancelled. With `slow` high from the start the gated loop held code 0 within 19 uV, while steady codes stood at -350 to -740 uV, the code-dependent error of the busp amplifier. The gate needs `balance_en` held high for a few loop time constants after each change of `slow`, or a second-stage gate level that does not depend on the mode, and bus regulators that settle within the track, so it was not kept.
