@@ -17,11 +17,11 @@ When a leg changes bus, the switch that turns on draws its channel charge partly
 
 The cancellation only works when both edges carry their charge at the same time, so the gate drivers have matched edges. The gate driver is a PMOS of W/L 2/0.15 with an NMOS of W/L 0.5/0.15. At the slow corner both edges of a main gate take about 5 ns from 10 to 90 %, and the falling gate of a leg crosses 1.2 V 0.7 to 1.2 ns before the rising one, so both switches of a leg are off for about 1 ns (waveform run of dac_settle with 8.5 µm capacitors). The AOI gates of the trim branches have NMOS devices of W/L 0.5/0.15 and switch in about 1.3 ns.
 
-The capacitors load each bus with ten main capacitors and 24 trim capacitors, about 1.9 pF in all, to ground through the drivers. The loops testbench drives the ladder gates from ideal sources without dac_driver, so it places the same capacitors from those gate nodes to the buses.
+The capacitors load each bus with ten main capacitors and 24 trim capacitors, about 1.9 pF in all, to ground through the drivers. The loops testbench drives the ladder gates from ideal sources without dac_driver, so it does not see this load.
 
 ## Results
 
-Every run is dac_settle in fast mode on the extracted ladder, with the other blocks on their schematics, on commit 7fad6f0 and its parent, whose dac_settle still converted an input of vref/2 with the balance integrator always on.
+Every run is dac_settle in fast mode on the extracted ladder, with the other blocks on their schematics.
 
 | Version | Corner | up_ns | down_ns | settle_ns | Run |
 |---|---|---|---|---|---|
