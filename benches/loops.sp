@@ -29,76 +29,6 @@ Xladder bottom busp busn vdd gp0 gn0 gp1 gn1 gp2 gn2 gp3 gn3 gp4 gn4 gp5 gn5 gp6
 + gp9 gn9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gn9 gp9 gp9 gn9 gn8 gp8 gn8 gp8 gn8 gp8
 + gn8 gp8 gn8 gp8 gn8 gp8 gp8 gn8 gn7 gp7 gn7 gp7 gn7 gp7 gn7 gp7 gp7 gn7 gn6 gp6 gn6 gp6 gn6 gp6
 + gp6 gn6 0 m2m_ladder
-
-* the driver's charge-cancelling capacitors, each gate to the opposite bus
-XCkp9 gn9 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn9 gp9 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp8 gn8 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn8 gp8 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp7 gn7 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn7 gp7 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp6 gn6 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn6 gp6 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp5 gn5 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn5 gp5 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp4 gn4 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn4 gp4 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp3 gn3 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn3 gp3 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp2 gn2 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn2 gp2 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp1 gn1 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn1 gp1 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkp0 gn0 busp sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCkn0 gp0 busn sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
-XCtkp9_0 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_0 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_1 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_1 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_2 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_2 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_3 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_3 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_4 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_4 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_5 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_5 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_6 gp9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_6 gn9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp9_7 gn9 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn9_7 gp9 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_0 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_0 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_1 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_1 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_2 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_2 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_3 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_3 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_4 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_4 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_5 gp8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_5 gn8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp8_6 gn8 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn8_6 gp8 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp7_0 gp7 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn7_0 gn7 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp7_1 gp7 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn7_1 gn7 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp7_2 gp7 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn7_2 gn7 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp7_3 gp7 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn7_3 gn7 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp7_4 gn7 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn7_4 gp7 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp6_0 gp6 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn6_0 gn6 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp6_1 gp6 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn6_1 gn6 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp6_2 gp6 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn6_2 gn6 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkp6_3 gn6 busp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
-XCtkn6_3 gp6 busn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 Vgp0 gp0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vgn0 gn0 0 {vdd*(1-(floor(code/1)-2*floor(code/2)))}
 Vgp1 gp1 0 {vdd*(floor(code/2)-2*floor(code/4))}
