@@ -248,7 +248,7 @@ def deck():
             "Xbias ibias slow rst_buf vbus vcm ib_cmp ib_ref ib_out vdd 0 bias",
             "Xref vref bottom s rst_buf ib_ref vdd 0 refbuf"]
     out += wrap_plain("Xout busp busn dacp dacn vbus bal0 bal1 bal2 bal3 bal4 bal5 bal6 slow balance_en ib_out vdd 0 dac_output")
-    out += wrap_plain(f"Xdrv vdd 0 busp busn {' '.join(f'd{bit}' for bit in range(10))} {trims} {gates} {trim_gates} dac_driver")
+    out += wrap_plain(f"Xdrv vdd 0 {' '.join(f'd{bit}' for bit in range(10))} {trims} {gates} {trim_gates} dac_driver")
     out += wrap_plain(f"Xladder bottom busp busn vdd {gates} {trim_gates} 0 m2m_ladder")
     out += [
             "",

@@ -83,7 +83,7 @@ means that everything that failed is listed in `signoff/pending` with its reason
 |---|---|
 | `sample_hold` | bootstrapped NMOS switch onto C_S+ (cap_mim_m3_1), bottom-plate switch, dummy C_S-, coupling caps C_D+ and C_D-, reset switches of xp and xn |
 | `m2m_ladder` | ten-section M-2M divider of triode nfet_01v8_lvt units (W/L 12/6), each leg a static unit under a pair of switch units, trim pool and M-2M trim sub-ladders of W/L 1/8 units for bits 9 to 6 |
-| `dac_driver` | transistor buffers to the switch gates from the rail that ties the static gates, charge-cancelling capacitors to the buses, trim steering logic |
+| `dac_driver` | transistor buffers to the switch gates from the rail that ties the static gates, trim steering logic |
 | `dac_output` | bus amplifiers and nfet_01v8_lvt cascodes holding busn at vbus and busp at busn, balance amplifier with its trim, standing currents, load resistors |
 | `refbuf` | two-stage Miller op-amp forcing vref/6 across R_ref through M_s, divider filter precharged during reset |
 | `comparator` | complementary-input preamplifier, StrongARM latch, SR output |
