@@ -108,3 +108,6 @@ For each convergence run the deck that signoff assembled for the tt run was copi
 |---|---|---|
 | adc_fast, codes (1 ns step, 0.5 ns) | 71, 195, 260, 507, 575, 703, 763, 957 | 71, 195, 260, 507, 575, 703, 763, 957 |
 | adc_fast, reset_margin_ns | 83.81 | 83.82 |
+| adc_slow, codes (2 ns step, 1 ns) | 65, 574, 957 | 65, 574, 957 |
+
+mode_change has no such run yet (signoff/pending). The run for dac_balance is in doc/design_notes/dac_balance.md.
