@@ -1,6 +1,6 @@
 # Balance enable and the dac_balance testbench
 
-The balance loop of dac_output integrates busp − busn onto its correction node, and it must not charge during the DAC's transients. dac_output therefore has an input `balance_en`, and the integrator acts only while it is high. `sar_logic` drives that input through a `logic_buffer` in `filadder` and raises it only while the DAC has been at code 0 for at least one clock cycle, in reset and start-up, and in the high phase of each frame's last track cycle, which ends at the hold.
+The balance loop of dac_output integrates busp − busn onto its correction node, and it must not charge during the DAC's transients. dac_output therefore has an input `balance_en`, on which the integrator is to act only while it is high. The present dac_output does not use it yet, and a gated integrator that was tried made the bus balance worse (doc/design_notes/dac_output.md). `sar_logic` drives that input through a `logic_buffer` in `filadder` and raises it only while the DAC has been at code 0 for at least one clock cycle, in reset and start-up, and in the high phase of each frame's last track cycle, which ends at the hold.
 
 ## balance_en
 
@@ -81,6 +81,8 @@ busp − busn at each strobe at tt, uV:
 | slow, MSB frame | 82 | 76 | 68 | 62 | 56 | −79 | 54 | 50 | −38 | −38 |
 
 In every search busp − busn starts about 1 to 1.3 mV negative at the MSB strobe in fast mode and recovers over the whole conversion, with a time constant of about 1 us, far slower than the DAC. In the MSB frame, which follows the return from code 1019, it stands near +0.65 mV at codes 512, 1023 and 0 alike. The imbalance therefore depends on the history of the frames more than on the code, as a balance integrator that charges during the DAC's transients would make it. The bit-0 step at xp − xn was 550.0 uV in fast mode and 554.6 uV in slow mode at tt.
+
+On the extracted ladder, `signoff sim signoff/filadder.toml dac_balance --corner tt` on commit 19fbe21 (bit-9 trim held at 160) gave 1298.5 uV for bus_imbalance_max_uv and bus_imbalance_fast_uv, 337.3 uV in slow mode and 3.47 LSB for msb_settle_error_lsb.
 
 ## Converter with balance_en
 
