@@ -102,41 +102,37 @@ sets the bus amplifiers' offset, and is found at tt in fast mode with the buses 
 
 ## Results
 
-Unless a row names another run, figures come from the sign-off run of `.ci/run` at
-commit 2ebb2c6 in a clean clone with an empty HOME, as CI runs it, which ended SIGNOFF
-OPEN for signoff/filadder.toml and SIGNOFF PASS for signoff/m2m_ladder.toml. The ladder core is drawn and extracted for
-capacitance, and every other block is a schematic with junction areas and estimated wire
-loads. Rows marked missed are listed in `signoff/pending` with their reasons.
+The analog rows come from `signoff sim signoff/filadder.toml BENCH --corner CORNER` runs of commits a98ac11 to a8b0542, one bench at one corner, whose circuits are those of this revision. The ladder core is drawn and extracted for capacitance, and every other block is a schematic with junction areas and estimated wire loads. The comparator and model rows come from the sign-off run of `.ci/run` at commit 2ebb2c6, in which the comparator and the model were the same and the ladder had W/L 8/4 units. The logic and flow rows come from runs of commit b8224c2. Rows marked missed are listed in `signoff/pending` with their reasons.
 
 | Parameter | Condition | Result | Limit | Corner | View | Bench |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | |
 | Conversion rate | fast / slow mode | 500 / 50 kS/s | | | | |
 | DC error, eight inputs | fast mode | 7 LSB, missed (first conversion after reset; the other seven within 3) | 2 LSB | tt | extracted ladder | adc_fast |
-| DC error, eight inputs | fast mode | 3 LSB at slow, 7 LSB at tt and fast, missed | 3 LSB | all | extracted ladder | adc_fast |
-| DC error, three inputs | slow mode | 4 LSB, missed | 3 LSB | all | extracted ladder | adc_slow |
-| First full-scale conversion after the 17 us reset | fast mode | 5 LSB at fast, missed (2 at tt and slow) | 3 LSB | all | extracted ladder | mode_change |
-| First conversion after a change of mode | both directions | 5 LSB at slow, 4 at tt, missed (2 at fast) | 3 LSB | all | extracted ladder | mode_change |
-| Ladder DNL after trim | ten samples, trim found at tt and held | 0.11 / 0.74 / 0.32 LSB, missed at slow | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder DNL after trim, drawn ladder alone | nominal devices | 0.027 / 0.057 / 0.035 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder gain error | ten samples, worst | 0.60 / 0.63 / 0.58 % (`make gain`, doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
-| DAC settling, full-scale step to 0.5 LSB | fast mode | 135.2 ns, missed | 100 ns | slow | extracted ladder | dac_settle |
-| DAC return to code 0 | fast mode | 133.0 ns | 250 ns | fast | extracted ladder | dac_settle |
+| DC error, three inputs | slow mode | 3 / 3 / 2 LSB | 3 LSB | tt / slow / fast | extracted ladder | adc_slow |
+| First full-scale conversion after the 17 us reset | fast mode | 4 / 1 / 8 LSB, missed at tt and fast | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
+| First conversion after a change of mode | both directions | 2 / 4 / 1 LSB, missed at slow | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
+| Ladder DNL after trim | ten samples, trim found at tt and held | 0.074 / 0.391 / 0.182 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder gain error | ten samples, worst | @GAIN@ (doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
+| DAC settling, full-scale step to 0.5 LSB | fast mode, input 0.99 vref | 237.1 ns, missed (156.6 ns at fast) | 100 ns | slow | extracted ladder | dac_settle |
+| DAC return to code 0 | fast mode | 156.6 ns | 250 ns | fast | extracted ladder | dac_settle |
+| Bus balance at the strobes | SAR searches and full-scale steps, both modes | 1298.5 uV, missed (commit 19fbe21, bit-9 trim at 160) | 100 uV | tt | extracted ladder | dac_balance |
 | Reference buffer phase margin | fast / slow mode, worst corner | 79.0° / 69.5° | 55° | fast | extracted ladder | loops |
-| Other loops, smallest phase margin | both modes, codes 0, 1, 512, 1022, 1023 | 54.4°, missed | 55° | fast | extracted ladder | loops |
-| Bus imbalance with the balance trim held | | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
-| Supply current | fast / slow mode | 340.1 / 156.3 uA, with the flow's logic share of 14.2 / 3.6 uA | 480 / 190 uA | tt | extracted ladder | supply |
+| Other loops, smallest phase margin | both modes, codes 0, 1, 512, 1022, 1023 | 57.4° / 60.4° / 57.1° | 55° | tt / slow / fast | extracted ladder | loops |
+| Bus regulator DC gain, smallest | both modes, codes 0, 1, 512, 1022, 1023 | 40.4 dB at slow, 48.5 dB at fast, missed | 72 dB | slow, fast | extracted ladder | loops |
+| Bus imbalance with the balance trim held | operating point | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
+| Supply current | fast / slow mode | 344.9 / 157.3 uA, with the flow's logic share of 15.8 / 3.95 uA | 480 / 190 uA | tt | extracted ladder | supply |
 | Comparator offset change over its common mode | ten samples | 0.025 LSB | 0.25 LSB | tt | schematic | comparator_offset |
 | Comparator input noise, a .noise estimate | | 101.9 uV rms worst | 300 uV rms (stretch) | fast | schematic | comparator_noise |
 | Logic bench failures | random inputs, resets and speed changes, 724 codes | 0 | 0 | tt | model and RTL | logic |
 | Outputs unknown after reset | Icarus, 16 resets with unknown inputs | 0 | 0 | tt | RTL | logic |
 | Logic routing violations | stock OpenROAD flow, sky130_fd_sc_hd | 0 | 0 | | layout of the logic | flow |
-| Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.0 / 0.78 ns | 0 ns | slow | layout of the logic | flow |
-| Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.098 ns | 0 ns | fast | layout of the logic | flow |
-| Logic power | 6 MHz, report_power estimate | 18.6 / 27.7 uW | | slow / fast | layout of the logic | flow |
-| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 57.99 / 57.83 / 57.54 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
-| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 0.43 / 0.66 / 0.42 LSB, missed at slow | 0.5 LSB | tt / slow / fast | model | model |
-| Model against transistor codes | the eight DC inputs of adc_fast | 7 / 3 / 7 LSB, missed (first input after reset: 71, 67 and 71 against 64) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
+| Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.1 / 0.79 ns | 0 ns | slow | layout of the logic | flow |
+| Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.10 ns | 0 ns | fast | layout of the logic | flow |
+| Logic power | 6 MHz, report_power estimate | 20.7 / 30.8 uW | | slow / fast | layout of the logic | flow |
+| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode, W/L 8/4 ladder | 57.99 / 57.83 / 57.54 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
+| Model INL after trim, worst of ten draws (stretch) | code-density ramp, W/L 8/4 ladder | 0.43 / 0.66 / 0.42 LSB, missed at slow | 0.5 LSB | tt / slow / fast | model | model |
+| Model against transistor codes | the eight DC inputs of adc_fast | not rerun; the transistors read 71 for the first input at tt, where the model read 64 in the run of 2ebb2c6 | 1 LSB | tt | model and extracted ladder | model_agree |
 
 The logic runs in d_cosim and draws nothing in the transient, so the supply bench adds
 its current from the flow's power report (doc/design_notes/flow.md).
@@ -167,19 +163,20 @@ the input multiplied by about 3 at mid scale, and the reference buffer's noise a
 
 ![DNL and INL of the ladder before and after trim at the slow corner, the worst of ten mismatch samples](ladder_dnl_slow_worst.png)
 
-The ladder plot is made by `python3 -m scripts.plot_ladder` from the folder of sample 2
+The ladder plot is made by `python3 -m scripts.plot_ladder` from the folder of sample 5
 of `signoff sim signoff/filadder.toml ladder_dnl --corner slow --samples 10` (extracted
-ladder, circuits of commit 9dd7364), the worst of the ten samples at the worst corner.
-The trim found at tt removes most of the 3.8 LSB error at the carry of bit 9, but leaves
--0.74 LSB there at slow, which misses the 0.5 LSB that the specification allows.
+ladder, circuits of commit 96f8466), the worst of the ten samples at the worst corner.
+The trim found at tt removes the 2.46 LSB error at the carry of bit 9 but for
+-0.39 LSB there at slow, within the 0.5 LSB that the specification allows.
 
 ![DAC settling into the summing nodes at the slow corner, fast mode](dac_settle_slow.png)
 
 The settling plot is made by `python3 -m scripts.plot_settling` from the run folder of
 `signoff sim signoff/filadder.toml dac_settle --corner slow` (extracted ladder) on the
-circuits of commit 9dd7364. It shows xp - xn after the full-scale step up and the return
-to code 0, in LSB from each final value. The upper step stays outside half an LSB until
-135.2 ns, against the 100 ns that the specification allows.
+circuits of commit b8224c2, with the top input held. It shows xp - xn after the full-scale
+step up and the return to code 0, in LSB from each final value. The step up stays outside
+half an LSB until 124.6 ns and the return until 237.1 ns, against the 100 ns that the
+specification allows.
 
 ![Spectrum of the model's -0.5 dBFS sine, fast corner, the worst of ten draws](model_spectrum_fast.png)
 
