@@ -113,7 +113,7 @@ The analog rows come from `signoff sim signoff/filadder.toml BENCH --corner CORN
 | First full-scale conversion after the 17 us reset | fast mode | 4 / 1 / 8 LSB, missed at tt and fast | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
 | First conversion after a change of mode | both directions | 2 / 4 / 1 LSB, missed at slow | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
 | Ladder DNL after trim | ten samples, trim found at tt and held | 0.074 / 0.391 / 0.182 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder gain error | ten samples, worst | @GAIN@ (doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder gain error | ten samples, worst | 0.40 / 0.43 / 0.37 % (doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
 | DAC settling, full-scale step to 0.5 LSB | fast mode, input 0.99 vref | 237.1 ns, missed (156.6 ns at fast) | 100 ns | slow | extracted ladder | dac_settle |
 | DAC return to code 0 | fast mode | 156.6 ns | 250 ns | fast | extracted ladder | dac_settle |
 | Bus balance at the strobes | SAR searches and full-scale steps, both modes | 1298.5 uV, missed (commit 19fbe21, bit-9 trim at 160) | 100 uV | tt | extracted ladder | dac_balance |

@@ -141,7 +141,7 @@ These are from commit a36ca51. The busp figure is not among the script's printed
 
 The codes are found at tt in every run and held at the corner. With W/L 8/4 units they were 160, 71, 17 and 8.
 
-`signoff sim signoff/filadder.toml ladder_dnl --corner slow --samples 10 -j 2` on commit a36ca51 gave 0.391 LSB at the worst sample (sample 5) against the limit of 0.5 LSB:
+`signoff sim signoff/filadder.toml ladder_dnl --corner slow --samples 10 -j 2` on commit a36ca51 gave 0.391 LSB at the worst sample (sample 5), as did the same run on commit 96f8466, against the limit of 0.5 LSB:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -21,7 +21,7 @@ This was found in the analysis of the plan, before any simulation.
 
 ## Trim codes of the W/L 12/6 ladder
 
-The codes below are found at tt by ladder_dnl on the drawn and extracted ladder. The first column is the ladder without mismatch (`signoff run -j 2 signoff/m2m_ladder.toml` on commit edcad22, a commit of an earlier session that was not kept, whose ladder netlist is that of commit 6c5ac00, drawn with full bus planes), for the converter benches to hold. The others are the least and greatest code over the ten mismatch samples of `signoff sim signoff/filadder.toml ladder_dnl --samples 10 -j 2` (run by `make gain JOBS=2` on commit 6639e35, not kept, the same ladder), which finds the same codes at every corner because it always searches at tt.
+The codes below are found at tt by ladder_dnl on the drawn and extracted ladder. The first column is the ladder without mismatch (`signoff run -j 2 signoff/m2m_ladder.toml` on commit edcad22, a commit of an earlier session that was not kept, whose ladder netlist is that of commit 6c5ac00, drawn with full bus planes), for the converter benches to hold. The others are the least and greatest code over the ten mismatch samples of `signoff sim signoff/filadder.toml ladder_dnl --samples 10 -j 2` (run by `make gain JOBS=2` on commit 6639e35, not kept, the same ladder, and again with the same codes on commit 96f8466), which finds the same codes at every corner because it always searches at tt.
 
 | Bit | Without mismatch | Least | Greatest | End stops |
 |---|---|---|---|---|
