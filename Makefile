@@ -85,13 +85,14 @@ division:
 	done | tee division.log
 
 # each block's shortest bench once at the crossings of the ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := ladder_dnl dac_settle loops comparator_noise comparator_offset
+CROSSING_BENCHES := ladder_dnl dac_settle loops dac_balance comparator_noise comparator_offset
+CROSSING_JOBS ?= 4
 CROSSING_CORNERS := slow_cold_high fast_hot_low ss_passives_low ff_passives_high
 crossings: cosim layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "signoff sim crossings/filadder.toml $$bench --corner $$corner --samples 2 -j 1 --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1; cp build/crossings/$$bench@$$corner.log build/crossings/$$bench@$$corner/sim.log"; \
-	done; done | xargs -P 4 -I{} sh -c '{}'
+	done; done | xargs -P $(CROSSING_JOBS) -I{} sh -c '{}'
 	$(PYTHON) -m scripts.crossings_table $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner)))
 
 # the gain error over the ten mismatch samples at each corner, recorded in doc/gain_error.md
