@@ -26,29 +26,30 @@ d_cosim and Verilator.
 
 ## Results
 
-The converter rows come from `signoff sim signoff/filadder.toml BENCH --corner CORNER` runs of commits a98ac11 to a8b0542, whose circuits are those of this revision, one bench at one corner with the ladder core drawn and extracted for capacitance. Every other block is a schematic with junction areas and estimated wire loads. The comparator, logic and model rows come from the sign-off run of `.ci/run` at commit 2ebb2c6, whose comparator, logic and model are unchanged, except the logic and flow rows, which were rerun on commit b8224c2. doc/datasheet.md has the full table, and doc/design_notes the runs behind each figure.
+Figures come from the sign-off run of `.ci/run` at commit 007705b in a clean clone with an empty HOME, as CI runs it, except where a row names another run. signoff/filadder.toml ended SIGNOFF OPEN, every failed row being listed in `signoff/pending`, and signoff/m2m_ladder.toml ended SIGNOFF PASS. All four planted faults were caught. The ladder core is drawn and extracted for capacitance, and every other block is a schematic with junction areas and estimated wire loads. doc/datasheet.md has the full table, and doc/design_notes the runs behind the figures.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | Eight DC inputs, fast mode, worst \|code - ideal\| | at most 2 LSB at tt | 7 LSB, missed (first conversion after reset; the other seven within 3) | tt | adc_fast |
-| The same eight inputs at every corner | at most 3 LSB | 7 LSB at tt, missed | tt | adc_fast |
+| The same eight inputs at every corner | at most 3 LSB | 7 / 7 / 15 LSB, missed (first conversion after reset) | tt / slow / fast | adc_fast |
 | Three DC inputs, slow mode, every corner | at most 3 LSB | 3 / 3 / 2 LSB | tt / slow / fast | adc_slow |
 | Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.074 / 0.391 / 0.182 LSB | tt / slow / fast | ladder_dnl |
 | Full-scale settling to 0.5 LSB, fast mode, input 0.99 vref | at most 100 ns at slow | 237.1 ns, missed (156.6 ns at fast) | slow | dac_settle |
 | Return to code 0, fast mode | at most 250 ns at fast | 156.6 ns | fast | dac_settle |
-| Bus balance at the strobes of SAR searches | at most 100 uV | 1298.5 uV at tt, missed (commit 19fbe21, bit-9 trim at 160) | tt | dac_balance |
+| Bus balance at the strobes of SAR searches | at most 100 uV | 1558.9 / 2322.1 / 2376 uV, missed | tt / slow / fast | dac_balance |
 | First full-scale conversion after the 17 us reset | at most 3 LSB | 4 / 1 / 8 LSB, missed at tt and fast | tt / slow / fast | mode_change |
 | First conversion after a change of mode | at most 3 LSB | 2 / 4 / 1 LSB, missed at slow | tt / slow / fast | mode_change |
 | Reference buffer phase margin, fast / slow mode | at least 55° | 79.0° / 69.5° worst | fast | loops |
 | Smallest phase margin of the other loops | at least 55° | 57.4° / 60.4° / 57.1° | tt / slow / fast | loops |
-| Smallest DC gain of the bus regulators | at least 72 dB | 40.4 dB at slow, 48.5 dB at fast, missed | slow, fast | loops |
+| Smallest DC gain of the bus regulators | at least 72 dB | 45.3 / 40.4 / 48.5 dB, missed | tt / slow / fast | loops |
 | Supply current, fast / slow mode | at most 480 / 190 uA at tt | 344.9 / 157.3 uA, with the flow's logic share of 15.8 / 3.95 uA | tt | supply |
 | Comparator offset change over its common mode | at most 0.25 LSB | 0.025 LSB worst of ten samples | tt | comparator_offset |
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
 | Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked) | tt | logic |
 | Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.1 / 0.79 ns at slow, 49.0 / 0.10 ns at fast | slow, fast | flow |
-| Model SNDR, -0.5 dBFS, worst of ten mismatch draws (W/L 8/4 ladder) | at least 56 dB | 57.99 / 57.83 / 57.54 dB | tt / slow / fast | model |
-| Model against transistor codes, eight DC inputs | at most 1 LSB | not rerun; the transistors read 71 for the first input at tt, where the model read 64 in the run of 2ebb2c6, missed | tt | model_agree |
+| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 57.77 / 58.21 / 57.50 dB | tt / slow / fast | model |
+| Model INL after trim (stretch) | at most 0.5 LSB | 0.37 / 0.47 / 0.31 LSB | tt / slow / fast | model |
+| Model against transistor codes, eight DC inputs | at most 1 LSB | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 on the transistors, 64 on the model) | tt / slow / fast | model_agree |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 

@@ -102,24 +102,29 @@ sets the bus amplifiers' offset, and is found at tt in fast mode with the buses 
 
 ## Results
 
-The analog rows come from `signoff sim signoff/filadder.toml BENCH --corner CORNER` runs of commits a98ac11 to a8b0542, one bench at one corner, whose circuits are those of this revision. The ladder core is drawn and extracted for capacitance, and every other block is a schematic with junction areas and estimated wire loads. The comparator and model rows come from the sign-off run of `.ci/run` at commit 2ebb2c6, in which the comparator and the model were the same and the ladder had W/L 8/4 units. The logic and flow rows come from runs of commit b8224c2. Rows marked missed are listed in `signoff/pending` with their reasons.
+Unless a row names another run, figures come from the sign-off run of `.ci/run` at
+commit 007705b in a clean clone with an empty HOME, as CI runs it, which ended SIGNOFF
+OPEN for signoff/filadder.toml and SIGNOFF PASS for signoff/m2m_ladder.toml. The ladder core is drawn and extracted for
+capacitance, and every other block is a schematic with junction areas and estimated wire
+loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 
 | Parameter | Condition | Result | Limit | Corner | View | Bench |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 bits | | | | |
 | Conversion rate | fast / slow mode | 500 / 50 kS/s | | | | |
 | DC error, eight inputs | fast mode | 7 LSB, missed (first conversion after reset; the other seven within 3) | 2 LSB | tt | extracted ladder | adc_fast |
+| DC error, eight inputs | fast mode | 7 / 7 / 15 LSB, missed (first conversion after reset) | 3 LSB | tt / slow / fast | extracted ladder | adc_fast |
 | DC error, three inputs | slow mode | 3 / 3 / 2 LSB | 3 LSB | tt / slow / fast | extracted ladder | adc_slow |
 | First full-scale conversion after the 17 us reset | fast mode | 4 / 1 / 8 LSB, missed at tt and fast | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
 | First conversion after a change of mode | both directions | 2 / 4 / 1 LSB, missed at slow | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
 | Ladder DNL after trim | ten samples, trim found at tt and held | 0.074 / 0.391 / 0.182 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder gain error | ten samples, worst | 0.40 / 0.43 / 0.37 % (doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder gain error | ten samples, worst | 0.40 / 0.43 / 0.37 % (`make gain` tables from runs of commit 96f8466, doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
 | DAC settling, full-scale step to 0.5 LSB | fast mode, input 0.99 vref | 237.1 ns, missed (156.6 ns at fast) | 100 ns | slow | extracted ladder | dac_settle |
 | DAC return to code 0 | fast mode | 156.6 ns | 250 ns | fast | extracted ladder | dac_settle |
-| Bus balance at the strobes | SAR searches and full-scale steps, both modes | 1298.5 uV, missed (commit 19fbe21, bit-9 trim at 160) | 100 uV | tt | extracted ladder | dac_balance |
+| Bus balance at the strobes | SAR searches and full-scale steps, both modes | 1558.9 / 2322.1 / 2376 uV, missed | 100 uV | tt / slow / fast | extracted ladder | dac_balance |
 | Reference buffer phase margin | fast / slow mode, worst corner | 79.0° / 69.5° | 55° | fast | extracted ladder | loops |
 | Other loops, smallest phase margin | both modes, codes 0, 1, 512, 1022, 1023 | 57.4° / 60.4° / 57.1° | 55° | tt / slow / fast | extracted ladder | loops |
-| Bus regulator DC gain, smallest | both modes, codes 0, 1, 512, 1022, 1023 | 40.4 dB at slow, 48.5 dB at fast, missed | 72 dB | slow, fast | extracted ladder | loops |
+| Bus regulator DC gain, smallest | both modes, codes 0, 1, 512, 1022, 1023 | 45.3 / 40.4 / 48.5 dB, missed | 72 dB | tt / slow / fast | extracted ladder | loops |
 | Bus imbalance with the balance trim held | operating point | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
 | Supply current | fast / slow mode | 344.9 / 157.3 uA, with the flow's logic share of 15.8 / 3.95 uA | 480 / 190 uA | tt | extracted ladder | supply |
 | Comparator offset change over its common mode | ten samples | 0.025 LSB | 0.25 LSB | tt | schematic | comparator_offset |
@@ -130,9 +135,9 @@ The analog rows come from `signoff sim signoff/filadder.toml BENCH --corner CORN
 | Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.1 / 0.79 ns | 0 ns | slow | layout of the logic | flow |
 | Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.10 ns | 0 ns | fast | layout of the logic | flow |
 | Logic power | 6 MHz, report_power estimate | 20.7 / 30.8 uW | | slow / fast | layout of the logic | flow |
-| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode, W/L 8/4 ladder | 57.99 / 57.83 / 57.54 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
-| Model INL after trim, worst of ten draws (stretch) | code-density ramp, W/L 8/4 ladder | 0.43 / 0.66 / 0.42 LSB, missed at slow | 0.5 LSB | tt / slow / fast | model | model |
-| Model against transistor codes | the eight DC inputs of adc_fast | not rerun; the transistors read 71 for the first input at tt, where the model read 64 in the run of 2ebb2c6 | 1 LSB | tt | model and extracted ladder | model_agree |
+| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 57.77 / 58.21 / 57.50 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
+| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 0.37 / 0.47 / 0.31 LSB | 0.5 LSB | tt / slow / fast | model | model |
+| Model against transistor codes | the eight DC inputs of adc_fast | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 against 64) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
 
 The logic runs in d_cosim and draws nothing in the transient, so the supply bench adds
 its current from the flow's power report (doc/design_notes/flow.md).
@@ -148,14 +153,16 @@ analysis. The plan's budget is given beside them.
 |---|---|---|---|---|
 | sampling, kT/C on the summing node | 140 uV | 132 uV | 116 uV | 144 uV |
 | load resistors | 120 uV | 126 uV | 111 uV | 137 uV |
-| ladder | 180 uV | 201 uV | 179 uV | 217 uV |
+| ladder | 180 uV | 224 uV | 199 uV | 243 uV |
 | sink and reference buffer | 120 uV | 134 uV | 123 uV | 145 uV |
 | comparator | 250 uV | 194 uV | 174 uV | 214 uV |
-| total | 380 uV | 360 uV | 322 uV | 392 uV |
+| total | 380 uV | 373 uV | 333 uV | 407 uV |
 
-Every term but the comparator's exceeds its share at the fast corner, and the total there
-is 3 % over the budget. The SNDR that the model reports with these terms still meets the
-specification at every corner, with 1.5 dB to spare at fast. The reference term reaches
+The figures are from the model bench of the sign-off run at commit 007705b. Every term but
+the comparator's exceeds its share at the fast corner, and the total there is 7 % over the
+budget. The W/L 12/6 units raised the ladder's term by about 11 %. The SNDR that the model
+reports with these terms still meets the specification at every corner, with 1.5 dB to
+spare at fast. The reference term reaches
 the input multiplied by about 3 at mid scale, and the reference buffer's noise at s
 (45 to 48 uV, against 40 uV planned) is listed in `signoff/pending`.
 
