@@ -36,7 +36,7 @@ XMnb2 nb b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.121
 + tp7_0 tn7_0 tp7_1 tn7_1 tp7_2 tn7_2 tp7_3 tn7_3 tp7_4 tn7_4 tp6_0 tn6_0 tp6_1 tn6_1
 + tp6_2 tn6_2 tp6_3 tn6_3
 
-* main bits, every gate the same two 12/6 units and wire, about 1.2 pf
+* main bits, every gate one 12/6 switch unit and its wire
 Xfirst9 d9 db9 vdd vss drv_inv_strong
 Xsecond9 db9 dd9 vdd vss drv_inv_strong
 Xgp9 db9 gp9 vdd vss drv_skew
