@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added four cases (R13 to R16),
 and design work found one more (R17). A review of the revised plan, which moved the ladder
-into the triode region, added R18 to R25, and a review of the converter around the
-drawn ladder added R26 to R30.
+into the triode region, added R18 to R25, a review of the converter around the
+drawn ladder added R26 to R30, and DC runs of the DAC chain over the mismatch run added R31.
 Each row gives the failing case, its severity, the fix, and the run that covers it. A
 cover marked pending is listed in ``signoff/pending`` with its reason.
 
@@ -259,3 +259,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
        settles through both poles.
      - ``dac_settle`` at the slow corner (row ``dac_settle``, pending); the model's
        settling terms
+   * - R31
+     - Over ten mismatch samples the balance amplifier's offset spans -2.9 to +2.5 mV
+       against a ±1.06 mV trim, so the chain's ladder DNL misses 0.5 LSB.
+     - blocks the requirement
+     - Not mended yet.
+     - ``ladder_dnl_chain`` (pending)

@@ -33,7 +33,7 @@ Figures come from the sign-off run of `.ci/run` at commit 007705b in a clean clo
 | Eight DC inputs, fast mode, worst \|code - ideal\| | at most 2 LSB at tt | 7 LSB, missed (first conversion after reset; the other seven within 3) | tt | adc_fast |
 | The same eight inputs at every corner | at most 3 LSB | 7 / 7 / 15 LSB, missed (first conversion after reset) | tt / slow / fast | adc_fast |
 | Three DC inputs, slow mode, every corner | at most 3 LSB | 3 / 3 / 2 LSB | tt / slow / fast | adc_slow |
-| Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.074 / 0.391 / 0.182 LSB | tt / slow / fast | ladder_dnl |
+| Ladder DNL after trim, ten samples | at most 0.5 LSB | 0.074 / 0.391 / 0.182 LSB for the ladder between ideal buses; with the bus regulators and the balance trim in the DC path over the mismatch run the row is failing | tt / slow / fast | ladder_dnl |
 | Full-scale settling to 0.5 LSB, fast mode, input 0.99 vref | at most 100 ns at slow | 237.1 ns, missed (156.6 ns at fast) | slow | dac_settle |
 | Return to code 0, fast mode | at most 250 ns at fast | 156.6 ns | fast | dac_settle |
 | Bus balance at the strobes of SAR searches | at most 100 uV | 1558.9 / 2322.1 / 2376 uV, missed | tt / slow / fast | dac_balance |

@@ -89,7 +89,7 @@ takes within 0.006 %.
 | bit 8 | t8_0..t8_6 | ±127/32 LSB | 1/16 LSB | 64 |
 | bit 7 | t7_0..t7_4 | ±31/32 LSB | 1/16 LSB | 16 |
 | bit 6 | t6_0..t6_3 | ±15/32 LSB | 1/16 LSB | 8 |
-| balance | bal0..bal6 | about ±1.1 mV at tt | 17 uV at tt (9 to 23 uV over the corners) | 64 |
+| balance | bal0..bal6 | about ±1.1 mV at tt, which does not cover the balance amplifier's offset over the mismatch run | 17 uV at tt (9 to 23 uV over the corners) | 64 |
 
 The bit trims are found once for each part at the typical corner (tt, 27 °C, 1.8 V) and
 held at every corner. The procedure measures the major-carry step of each trimmed bit
@@ -117,15 +117,15 @@ loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 | DC error, three inputs | slow mode | 3 / 3 / 2 LSB | 3 LSB | tt / slow / fast | extracted ladder | adc_slow |
 | First full-scale conversion after the 17 us reset | fast mode | 4 / 1 / 8 LSB, missed at tt and fast | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
 | First conversion after a change of mode | both directions | 2 / 4 / 1 LSB, missed at slow | 3 LSB | tt / slow / fast | extracted ladder | mode_change |
-| Ladder DNL after trim | ten samples, trim found at tt and held | 0.074 / 0.391 / 0.182 LSB | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
-| Ladder gain error | ten samples, worst | 0.40 / 0.43 / 0.37 % (`make gain` tables from runs of commit 96f8466, doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder DNL after trim | ten samples, trim found at tt and held | 0.074 / 0.391 / 0.182 LSB for the ladder between ideal buses; with the bus regulators and the balance trim in the DC path over the mismatch run the row is failing | 0.5 LSB | tt / slow / fast | extracted ladder | ladder_dnl |
+| Ladder gain error | ten samples, worst, ladder between ideal buses | 0.40 / 0.43 / 0.37 % (`make gain` tables from runs of commit 96f8466, doc/gain_error.md) | 0.25 % planned | tt / slow / fast | extracted ladder | ladder_dnl |
 | DAC settling, full-scale step to 0.5 LSB | fast mode, input 0.99 vref | 237.1 ns, missed (156.6 ns at fast) | 100 ns | slow | extracted ladder | dac_settle |
 | DAC return to code 0 | fast mode | 156.6 ns | 250 ns | fast | extracted ladder | dac_settle |
 | Bus balance at the strobes | SAR searches and full-scale steps, both modes | 1558.9 / 2322.1 / 2376 uV, missed | 100 uV | tt / slow / fast | extracted ladder | dac_balance |
 | Reference buffer phase margin | fast / slow mode, worst corner | 79.0° / 69.5° | 55° | fast | extracted ladder | loops |
 | Other loops, smallest phase margin | both modes, codes 0, 1, 512, 1022, 1023 | 57.4° / 60.4° / 57.1° | 55° | tt / slow / fast | extracted ladder | loops |
 | Bus regulator DC gain, smallest | both modes, codes 0, 1, 512, 1022, 1023 | 45.3 / 40.4 / 48.5 dB, missed | 72 dB | tt / slow / fast | extracted ladder | loops |
-| Bus imbalance with the balance trim held | operating point | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
+| Bus imbalance with the balance trim held | operating point, without mismatch | 20.0 uV worst | 100 uV planned | slow | extracted ladder | loops |
 | Supply current | fast / slow mode | 344.9 / 157.3 uA, with the flow's logic share of 15.8 / 3.95 uA | 480 / 190 uA | tt | extracted ladder | supply |
 | Comparator offset change over its common mode | ten samples | 0.025 LSB | 0.25 LSB | tt | schematic | comparator_offset |
 | Comparator input noise, a .noise estimate | | 101.9 uV rms worst | 300 uV rms (stretch) | fast | schematic | comparator_noise |

@@ -28,7 +28,7 @@ The first stage is a pfet_01v8_lvt pair of W/L 40/4 in weak inversion on a 2 µA
 
 A 4 pF Miller capacitor from corr to the first-stage output sets an integrator. Because corr acts through the trim pair, the balance loop crosses at about 60 kHz in fast mode and 28 kHz in slow mode (loops testbench, tt), far below the bus loops. A slow balance loop must be used, because the integrator otherwise charges during the bus transient of each DAC step and takes several of its own time constants to recover (see the design history). A 4 kΩ resistor in series with it, about 1/g_m of the second stage in fast mode, removes the right half-plane zero. The DC gain of the two stages leaves a few microvolts at the input for the whole movement of corr with mode, corner and code.
 
-The balance trim steers binary-weighted currents of 1/60 of pb, built from fingers of one unit device, to either the mirror diode or the first-stage output. A fixed unit on the first-stage output centres the range. The step is about 17 µV at tt, 9 µV at the slow corner and 23 µV at the fast corner, because the trim current follows the mode while the pair's g_m/I_D falls with temperature. The range at tt is ±1.1 mV. The step exceeds 20 µV only at the fast corner, where the trim is never searched. The trim is found once at tt in fast mode at code 512 and then held (code 66).
+The balance trim steers binary-weighted currents of 1/60 of pb, built from fingers of one unit device, to either the mirror diode or the first-stage output. A fixed unit on the first-stage output centres the range. The step is about 17 µV at tt, 9 µV at the slow corner and 23 µV at the fast corner, because the trim current follows the mode while the pair's g_m/I_D falls with temperature. The range at tt is ±1.1 mV, which does not cover the balance amplifier's own offset over the mismatch run (see the design history). The step exceeds 20 µV only at the fast corner, where the trim is never searched. The trim is found once at tt in fast mode at code 512 and then held (code 66).
 
 ## Standing current and loads
 
@@ -150,3 +150,9 @@ A branch of this revision put a switch (nfet W/L 1/0.15, with a half-width dummy
 | msb_settle_error_lsb | 3.47 | 3.21 |
 
 Two faults made it worse. The second stage's gate needs 71 mV less at a quarter of the current, so when `slow` rises with the integrator held, the charge on the Miller capacitor carries corr down by 82 mV, and each 333 ns window of slow mode removes only about 4.5 % of that step. Every change of speed does the same. In fast mode busp - busn is still -0.5 to -1.2 mV in the balance window at code 0, because the bus regulators have not settled, so the gated loop integrates a dynamic error too, which the free-running integrator had partly cancelled. With `slow` high from the start the gated loop held code 0 within 19 uV, while steady codes stood at -350 to -740 uV, the code-dependent error of the busp amplifier. The gate needs `balance_en` held high for a few loop time constants after each change of `slow`, or a second-stage gate level that does not depend on the mode, and bus regulators that settle within the track, so it was not kept.
+
+### Balance trim range over the mismatch run
+
+DC operating points of the DAC chain as the top level wires it (bias, refbuf, dac_driver, the extracted m2m_ladder and dac_output), with mismatch in every device over ten samples, were run outside the project's benches and are not committed. For each sample the balance code that nulls busp − busn at code 512 in fast mode and the bit trims were found at tt and held at slow and fast, and the DNL was read at the major carries and the first four codes.
+
+At balance code 64, busp − busn spread from −2.9 to +2.5 mV over the ten samples, which is the balance amplifier's own offset, against a trim range of about ±1.06 mV. In seven samples busp − busn kept its sign from code 0 to code 127. The ladder DNL after trim was then 2.85, 4.43 and 1.76 LSB at tt, slow and fast. In the three samples whose balance code lay inside the range it was 0.08 LSB at tt but 0.76 LSB at slow and 0.61 LSB at fast, because the held trim and the amplifier's offset move apart with the corner. In the worst sample at tt the loop left −1.87 mV between the buses and 2.85 LSB of DNL. With the balance amplifier's output held so that busp − busn was nulled at code 512, and the bit trims found again, the DNL was 0.31 LSB, so the miss is the bus imbalance and not the ladder. The ladder_dnl row therefore holds only for the ladder between ideal buses, and the balance trim needs a wider range, or the balance amplifier a smaller offset, before the chain meets it.
