@@ -36,7 +36,7 @@ def main():
     header_path.write_text(header_text)
     circuit = transistor_codes(folder, header_path, netlist_path)
 
-    shared = model_bench.shared_figures(folder / "nominal", header_text, netlist_path, vdd, kelvin, vref)
+    shared, _ = model_bench.shared_figures(folder / "nominal", header_text, netlist_path, vdd, kelvin, vref)
     levels, picked = model_bench.ladder_levels(folder / "nominal", header_text, netlist_path, vdd, vref)
     offset = model_bench.comparator_offset(folder / "nominal", folder / "nominal" / "header.spice", netlist_path, vdd)
     params = {"vref": vref, "level": list(levels), "offset": offset, "cm_span": model_bench.CM_SPAN, **shared}

@@ -34,9 +34,18 @@ LOAD_RESISTOR = 3 * (1.2 / 6) / (ladder_dnl.REFERENCE_UA * 1e-6) / (1 - ladder_d
 # the coupling capacitor in series with the rest of the summing node, seen from dacp
 DAC_CAP = COUPLING_CAP * (SUMMING_CAP - COUPLING_CAP) / SUMMING_CAP
 CM_SPAN = 0.29
-# the ladder's noise density is taken in a band where it is white
-LADDER_NOISE_HZ = 10e6
-LADDER_BAND = 1e6
+
+# the DAC chain's noise, fast mode
+CLOCK_HZ = 6e6
+STROBES = 10
+# trim and balance codes of the ladder without mismatch, as in the converter testbenches
+NOMINAL_TRIMS = {9: 158, 8: 71, 7: 17, 6: 8}
+BALANCE_CODE = 66
+BALANCE_BITS = 7
+HOLD_CODE = 0
+STROBE_CODE = 512
+NOISE_START_HZ = 1e3
+NOISE_STOP_HZ = 1e9
 
 SINE_SAMPLES = 4096
 SINE_CYCLES = 1021
@@ -142,34 +151,136 @@ def comparator_figures(folder, header_path, netlist_path):
     return figures["preamp_noise_v"], preamp_pole(gain_path)
 
 
-# ladder and reference noise
+# DAC chain and reference noise
 
-def ladder_at(code, vdd, sink=True):
+def ladder_at(code, vdd):
     """The ladder between ideal buses with its gates set for one code and mid-range trims."""
-    kept = ("Vsupply", "Vbus", "Xladder") + (("Isink",) if sink else ())
-    lines = [line + " ac 1" if line.startswith("Isink") else line
-             for line in ladder_dnl.circuit(vdd) if line.startswith(kept)]
+    lines = [line for line in ladder_dnl.circuit(vdd) if line.startswith(("Vsupply", "Vbus", "Xladder"))]
     levels = ladder_dnl.settings_of(code, ladder_dnl.mid_codes())
     return lines + [f"V{gate} {gate} 0 {level * vdd:.6g}" for gate, level in levels.items()]
 
 
-def ladder_noise_deck(header_path, netlist_path, vdd):
-    """Current noise of the ladder at mid code, turned into dacp - dacn by R_L."""
-    lines = ["ladder noise at mid code"] + ladder_dnl.header_lines(header_path, netlist_path)
-    lines += ladder_at(512, vdd)
-    lines += [f"Hloadp dacn 0 Vbusp {LOAD_RESISTOR:.6g}", f"Hloadn dacp 0 Vbusn {LOAD_RESISTOR:.6g}",
-              "* klu breaks .noise", ".options sparse",
+def bit_sources(name, code, bits, vdd):
+    return [f"V{name}{bit} {name}{bit} 0 {vdd * ((code >> bit) & 1):.6g}" for bit in range(bits)]
+
+
+def chain_lines(vdd, vref, code):
+    """The DAC chain as the top level wires it, tracking in fast mode with the DAC at a code."""
+    lines = [f"Vsupply vdd 0 {vdd}", f"Vref_source vref_source 0 dc {vref} ac 1", "Rref_source vref_source vref 100",
+             "Ibias vdd ibias 10u", f"Vin vin_source 0 {vref / 2}", "Rin vin_source vin 1k",
+             "Vclock clk 0 0", f"Vsample sample 0 {vdd}", "Vslow slow 0 0", "Vstrobe strobe_en 0 0",
+             f"Vbalance balance_en 0 {vdd}", f"Vreset rst_n 0 {vdd}"]
+    lines += bit_sources("d", code, ladder_dnl.BITS, vdd)
+    for bit, count in ladder_dnl.TRIM_BITS.items():
+        lines += bit_sources(f"t{bit}_", NOMINAL_TRIMS[bit], count, vdd)
+    lines += bit_sources("bal", BALANCE_CODE, BALANCE_BITS, vdd)
+
+    data = " ".join(f"d{bit}" for bit in range(ladder_dnl.BITS))
+    trims = " ".join(f"t{bit}_{branch}" for bit, count in ladder_dnl.TRIM_BITS.items() for branch in range(count))
+    gates = " ".join(ladder_dnl.gate_names())
+    balance = " ".join(f"bal{bit}" for bit in range(BALANCE_BITS))
+    lines += ["Xbias ibias slow rst_n vbus vcm ib_cmp ib_ref ib_out vdd 0 bias",
+              "Xreference vref bottom s rst_n ib_ref vdd 0 refbuf",
+              f"Xdriver vdd 0 {data} {trims} {gates} dac_driver",
+              f"Xladder bottom busp busn vdd {gates} 0 m2m_ladder",
+              f"Xoutput busp busn dacp dacn vbus {balance} slow balance_en ib_out vdd 0 dac_output",
+              "Xsampler vin vcm dacp dacn xp xn sample vdd 0 sample_hold",
+              "Xcomparator xn xp clk strobe_en out ib_cmp vdd 0 comparator"]
+    return lines
+
+
+def dac_noise_deck(header_path, netlist_path, vdd, vref, code, spectrum_path, held):
+    """Noise density with the DAC chain at one code: of dacp - dacn, or of what the hold leaves on the summing nodes.
+
+    A hold freezes the summing nodes' charge, which carries dacp - dacn less
+    C_sum / C_D times xp - xn, so the reset switches filter what is held.
+    """
+    lines = [f"dac chain noise at code {code}"] + ladder_dnl.header_lines(header_path, netlist_path)
+    lines += chain_lines(vdd, vref, code)
+    if held:
+        lines += ["Eheld output output_low dacp dacn 1", f"Esumming output_low 0 xp xn {-SUMMING_CAP / COUPLING_CAP:g}"]
+        output = "v(output)"
+    else:
+        output = "v(dacp, dacn)"
+    lines += ["* klu breaks .noise", ".options sparse",
               ".control", "set num_threads=1",
-              f"noise v(dacp, dacn) Isink lin 11 {LADDER_NOISE_HZ - LADDER_BAND / 2:g} {LADDER_NOISE_HZ + LADDER_BAND / 2:g}",
-              f"let ladder_density = onoise_total/sqrt({LADDER_BAND:g})", "print ladder_density",
+              f"noise {output} Vref_source dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+              "setplot noise1", "set wr_singlescale", f"wrdata {spectrum_path} onoise_spectrum",
+              "setplot noise2", "let dac_output_noise_v = onoise_total", "print dac_output_noise_v",
               f"echo {END}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_spectrum(path):
+    """(frequency, density) of a noise spectrum written by wrdata."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceOutputError(f"{path.name} was not written")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise SpiceOutputError(f"{path.name}: garbled spectrum") from None
+    if rows.shape[1] != 2 or len(rows) < 20 or not np.all(np.isfinite(rows)):
+        raise SpiceOutputError(f"{path.name}: unexpected spectrum table")
+    frequency, density = rows[:, 0], rows[:, 1]
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0) or np.any(density < 0):
+        raise SpiceOutputError(f"{path.name}: the frequencies do not rise or a density is negative")
+    return frequency, density
+
+
+def sampled_noise(frequency, strobe_density, hold_density, tau_preamp, delays):
+    """Worst rms over the strobes of the noise that the summing nodes hold against each decision.
+
+    The summing nodes take the DAC's output at the hold and again, through the
+    preamplifier, at a strobe `delay` later, so a decision sees the difference
+    of the two samples. Each sample is weighted by 1 - cos(2 pi f delay), which
+    removes what the two share below 1/delay and counts each once above it.
+    """
+    # twenty steps to each period of the longest delay's cosine, and a thousand to the band at least
+    step = min(1 / (20 * max(delays)), (frequency[-1] - frequency[0]) / 1000)
+    grid = np.arange(frequency[0], frequency[-1], step)
+
+    def power(density):
+        return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
+
+    preamp = 1 / (1 + (2 * math.pi * grid * tau_preamp) ** 2)
+    both = power(strobe_density) * preamp + power(hold_density)
+    worst = 0.0
+    for delay in delays:
+        weight = 1 - np.cos(2 * math.pi * grid * delay)
+        worst = max(worst, float(np.sum(both * weight) * step))
+    return math.sqrt(worst)
+
+
+def strobe_delays():
+    """Time from the hold to each strobe, fast mode: the strobes fall one clock cycle apart after it."""
+    return [(strobe + 1) / CLOCK_HZ for strobe in range(STROBES)]
+
+
+def dac_noise(folder, header_path, netlist_path, vdd, vref, tau_preamp):
+    """Input-referred noise of the DAC chain at the decisions, and the rms of each spectrum."""
+    spectra, totals = {}, {}
+    for code, held in ((HOLD_CODE, True), (STROBE_CODE, False)):
+        label = f"dac_noise_{'hold' if held else 'strobe'}"
+        path = Path(folder) / f"{label}.data"
+        path.unlink(missing_ok=True)
+        figures = run_checked(folder, label,
+                              dac_noise_deck(header_path, netlist_path, vdd, vref, code, path.name, held),
+                              ["dac_output_noise_v"], END)
+        spectra[held] = read_spectrum(path)
+        totals["hold" if held else "strobe"] = figures["dac_output_noise_v"]
+    frequency = spectra[False][0]
+    if not np.array_equal(frequency, spectra[True][0]):
+        raise SpiceOutputError("the two DAC noise spectra have different frequencies")
+    # C_D equals C_S, so dacp - dacn reaches the input one to one
+    noise = sampled_noise(frequency, spectra[False][1], spectra[True][1], tau_preamp, strobe_delays())
+    return noise, totals
 
 
 def reference_noise_deck(header_path, netlist_path, vdd, vref):
     """Noise at s of the reference buffer in fast mode, with the ladder at code 0 as its load."""
     lines = ["reference noise"] + ladder_dnl.header_lines(header_path, netlist_path)
-    lines += ladder_at(0, vdd, sink=False)
+    lines += ladder_at(0, vdd)
     lines += [f"Vref vref 0 dc {vref} ac 1", f"Vreset rst_n 0 {vdd}", "Ibias ib 0 10u",
               "Xreference vref bottom s rst_n ib vdd 0 refbuf",
               "* klu breaks .noise", ".options sparse",
@@ -226,35 +337,35 @@ def note(text):
 
 
 def shared_figures(folder, header_text, netlist_path, vdd, kelvin, vref):
-    """Noise terms and time constants of the corner, without mismatch."""
+    """Noise terms and time constants of the corner without mismatch, and the DAC chain's output noise."""
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
     header_path = folder / "header.spice"
     header_path.write_text(header_text)
     comparator_noise, pole_hz = comparator_figures(folder, header_path, netlist_path)
+    tau_preamp = 1 / (2 * math.pi * pole_hz)
     tau_dac = LOAD_RESISTOR * DAC_CAP
-    ladder_density = run_checked(folder, "ladder_noise", ladder_noise_deck(header_path, netlist_path, vdd),
-                                 ["ladder_density"], END)["ladder_density"]
+    dac, dac_output = dac_noise(folder, header_path, netlist_path, vdd, vref, tau_preamp)
     reference_noise = run_checked(folder, "reference_noise",
                                   reference_noise_deck(header_path, netlist_path, vdd, vref),
                                   ["reference_noise_v"], END)["reference_noise_v"]
     figures = {
         "noise_sampling": math.sqrt(2 * BOLTZMANN * kelvin * SUMMING_CAP) / SAMPLING_CAP,
-        "noise_load": math.sqrt(2 * BOLTZMANN * kelvin / DAC_CAP),
-        # white from the triode units, band-limited by the DAC pole
-        "noise_ladder": ladder_density * math.sqrt(1 / (4 * tau_dac)),
+        "noise_dac": dac,
         # the full scale follows s, so its noise reaches a mid-scale input multiplied by (vref/2)/(vref/6)
         "noise_reference": 3 * reference_noise,
         "noise_comparator": INPUT_GAIN * comparator_noise,
         "tau_dac": tau_dac,
-        "tau_preamp": 1 / (2 * math.pi * pole_hz),
+        "tau_preamp": tau_preamp,
     }
-    note("noise_sampling and noise_load are kT/C computations on the summing node capacitances, estimates")
-    note("noise_ladder, noise_reference and noise_comparator are .noise estimates at this corner")
+    note("noise_sampling is a kT/C computation on the summing node capacitance, an estimate")
+    note("noise_dac, noise_reference and noise_comparator are .noise estimates at this corner")
+    note(f"noise_dac is the DAC chain's noise, tracking, held on the summing nodes at code {HOLD_CODE} and at "
+         f"dacp - dacn through the preamplifier's pole at code {STROBE_CODE}, as the worst strobe sees the two")
     note(f"tau_dac is R_L (C_D in series with the rest of the summing node), {tau_dac * 1e9:.2f} ns, a computation "
          "that leaves out the bus loops' settling tail")
     note(f"tau_preamp is 1/(2 pi f) at the preamplifier's -3 dB frequency of {pole_hz / 1e6:.2f} MHz from an AC run")
-    return figures
+    return figures, dac_output
 
 
 def corner_of_run():
@@ -266,7 +377,7 @@ def corner_of_run():
 
 def main():
     folder, header_text, netlist_path, vdd, kelvin, vref = corner_of_run()
-    shared = shared_figures(folder / "nominal", header_text, netlist_path, vdd, kelvin, vref)
+    shared, dac_output = shared_figures(folder / "nominal", header_text, netlist_path, vdd, kelvin, vref)
     noise = {key: value for key, value in shared.items() if key.startswith("noise_")}
 
     results = []
@@ -303,6 +414,8 @@ def main():
     for key, value in noise.items():
         print(f"{key}_uv = {value * 1e6:.2f}")
     print(f"noise_total_uv = {math.sqrt(sum(value ** 2 for value in noise.values())) * 1e6:.2f}")
+    for sample, value in dac_output.items():
+        print(f"dac_noise_{sample}_output_uv = {value * 1e6:.2f}")
     print(f"tau_dac_ns = {shared['tau_dac'] * 1e9:.3f}")
     print(f"tau_preamp_ns = {shared['tau_preamp'] * 1e9:.3f}")
     return 0

@@ -24,7 +24,7 @@ module filadder_model (
     real level [Codes];
     real offset_drop [];
     real offset_value [];
-    real noise_sampling, noise_load, noise_ladder, noise_reference, noise_comparator;
+    real noise_sampling, noise_dac, noise_reference, noise_comparator;
     real tau_dac, tau_preamp;
 
     // analog state
@@ -85,8 +85,7 @@ module filadder_model (
             if (key == "vref") read_real(fd, path, key, vref);
             else if (key == "cm_span") read_real(fd, path, key, cm_span);
             else if (key == "noise_sampling") read_real(fd, path, key, noise_sampling);
-            else if (key == "noise_load") read_real(fd, path, key, noise_load);
-            else if (key == "noise_ladder") read_real(fd, path, key, noise_ladder);
+            else if (key == "noise_dac") read_real(fd, path, key, noise_dac);
             else if (key == "noise_reference") read_real(fd, path, key, noise_reference);
             else if (key == "noise_comparator") read_real(fd, path, key, noise_comparator);
             else if (key == "tau_dac") read_real(fd, path, key, tau_dac);
@@ -114,8 +113,8 @@ module filadder_model (
             $fatal(1, "model: %s: unreadable text after the last key", path);
         $fclose(fd);
 
-        required = '{"vref", "cm_span", "level", "offset", "noise_sampling", "noise_load",
-                     "noise_ladder", "noise_reference", "noise_comparator", "tau_dac", "tau_preamp"};
+        required = '{"vref", "cm_span", "level", "offset", "noise_sampling", "noise_dac",
+                     "noise_reference", "noise_comparator", "tau_dac", "tau_preamp"};
         foreach (required[k])
             if (!seen(required[k]))
                 $fatal(1, "model: %s: '%s' is missing", path, required[k]);
@@ -207,8 +206,7 @@ module filadder_model (
             real settled, input_now, input_seen;
             settled = dac_level($realtime);
             input_now = vin_held - settled - offset_at(cm_span * level[d] / vref)
-                        + gauss(noise_comparator) + gauss(noise_ladder)
-                        + gauss(noise_load) + reference_noise;
+                        + gauss(noise_comparator) + gauss(noise_dac) + reference_noise;
             input_seen = input_now - residue(input_now - preamp_last, $realtime - trial_time, tau_preamp);
             cmp = input_seen >= 0.0;
             preamp_last = input_now;

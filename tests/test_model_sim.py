@@ -69,8 +69,7 @@ def test_noise_is_seeded(tmp_path):
     ("noise_sampling", 1.7, 2.4),
     ("noise_reference", 1.7, 2.4),
     ("noise_comparator", 1.1, 1.8),
-    ("noise_ladder", 1.1, 1.8),
-    ("noise_load", 1.1, 1.8),
+    ("noise_dac", 1.1, 1.8),
 ])
 def test_each_noise_term_spreads_the_codes(tmp_path, key, low, high):
     # 2 LSB rms on one term: a draw for each hold spreads a constant input by about 2 LSB rms,
@@ -107,9 +106,9 @@ def test_truncated_parameter_file_fails(tmp_path):
 def test_parameter_file_without_a_key_fails(tmp_path):
     write_params(tmp_path / "params.txt", ideal_params())
     lines = (tmp_path / "params.txt").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("noise_ladder")]
+    kept = [line for line in lines if not line.startswith("noise_dac")]
     (tmp_path / "partial.txt").write_text("\n".join(kept) + "\n")
-    with pytest.raises(ModelError, match="missing parameter keys: noise_ladder"):
+    with pytest.raises(ModelError, match="missing parameter keys: noise_dac"):
         convert(tmp_path / "partial.txt", [0.1], 1, tmp_path / "run")
 
 
@@ -124,8 +123,8 @@ def test_level_list_of_the_wrong_length_fails(tmp_path, count):
 def test_bad_parameter_values_fail(tmp_path):
     with pytest.raises(ModelError, match="unknown parameter keys: vrf"):
         write_params(tmp_path / "p.txt", {**ideal_params(), "vrf": 1.2})
-    with pytest.raises(ModelError, match="noise_load must not be negative"):
-        write_params(tmp_path / "p.txt", ideal_params(noise_load=-1e-4))
+    with pytest.raises(ModelError, match="noise_dac must not be negative"):
+        write_params(tmp_path / "p.txt", ideal_params(noise_dac=-1e-4))
     with pytest.raises(ModelError, match="cm_drop values of offset must rise"):
         write_params(tmp_path / "p.txt", ideal_params(offset=[(0.2, 0.0), (0.1, 0.0)]))
     with pytest.raises(ModelError, match=r"level\[3\] is not finite"):

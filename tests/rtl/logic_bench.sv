@@ -218,7 +218,7 @@ module logic_bench;
         if (!$value$plusargs("seed=%d", seed))
             $fatal(1, "logic bench: no +seed=N");
         #0;
-        if (converter.noise_sampling != 0.0 || converter.noise_load != 0.0 || converter.noise_ladder != 0.0
+        if (converter.noise_sampling != 0.0 || converter.noise_dac != 0.0
             || converter.noise_reference != 0.0 || converter.noise_comparator != 0.0
             || converter.tau_dac != 0.0 || converter.tau_preamp != 0.0)
             $fatal(1, "logic bench: the parameter file must be free of noise and settling");
