@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
 requirements and the plan. A second reading of the plan added four cases (R13 to R16),
 and design work found one more (R17). A review of the revised plan, which moved the ladder
 into the triode region, added R18 to R25, a review of the converter around the
-drawn ladder added R26 to R30, and DC runs of the DAC chain over the mismatch run added R31.
+drawn ladder added R26 to R30, DC runs of the DAC chain over the mismatch run added R31, and .noise runs of the chain added R32.
 Each row gives the failing case, its severity, the fix, and the run that covers it. A
 cover marked pending is listed in ``signoff/pending`` with its reason.
 
@@ -265,3 +265,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - blocks the requirement
      - Not mended yet.
      - ``ladder_dnl_chain`` (pending)
+   * - R32
+     - The bus amplifiers' noise, impressed on the buses up to 100 MHz, reaches the
+       decisions at 3.4 to 3.8 mV rms, which the noise budget left out.
+     - blocks the requirement
+     - Not mended yet; three attempts reached 50.1 dB.
+     - ``model`` (row ``model_sndr``, pending)

@@ -47,8 +47,8 @@ Figures come from the sign-off run of `.ci/run` at commit 007705b in a clean clo
 | Comparator noise, a .noise estimate (stretch) | at most 300 uV rms | 101.9 uV rms worst | fast | comparator_noise |
 | Logic bench failures, reset test unknown outputs | at most 0 each | 0 and 0 (724 codes checked) | tt | logic |
 | Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.1 / 0.79 ns at slow, 49.0 / 0.10 ns at fast | slow, fast | flow |
-| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 57.77 / 58.21 / 57.50 dB | tt / slow / fast | model |
-| Model INL after trim (stretch) | at most 0.5 LSB | 0.37 / 0.47 / 0.31 LSB | tt / slow / fast | model |
+| Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 43.44 / 43.20 / 42.68 dB, missed (noise of the bus regulators) | tt / slow / fast | model |
+| Model INL after trim (stretch) | at most 0.5 LSB | 2.13 / 2.21 / 2.45 LSB, missed (the ramp spreads with the noise) | tt / slow / fast | model |
 | Model against transistor codes, eight DC inputs | at most 1 LSB | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 on the transistors, 64 on the model) | tt / slow / fast | model_agree |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.

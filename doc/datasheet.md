@@ -135,8 +135,8 @@ loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 | Logic setup / hold slack, 5 % derate | 6 MHz, ss -40 °C 1.60 V | 47.1 / 0.79 ns | 0 ns | slow | layout of the logic | flow |
 | Logic setup / hold slack, 5 % derate | 6 MHz, ff -40 °C 1.95 V | 49.0 / 0.10 ns | 0 ns | fast | layout of the logic | flow |
 | Logic power | 6 MHz, report_power estimate | 20.7 / 30.8 uW | | slow / fast | layout of the logic | flow |
-| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 57.77 / 58.21 / 57.50 dB | 56 dB | tt / slow / fast | model on block figures of the corner | model |
-| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 0.37 / 0.47 / 0.31 LSB | 0.5 LSB | tt / slow / fast | model | model |
+| Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 43.44 / 43.20 / 42.68 dB, missed (noise of the bus regulators) | 56 dB | tt / slow / fast | model on block figures of the corner | model |
+| Model INL after trim, worst of ten draws (stretch) | code-density ramp | 2.13 / 2.21 / 2.45 LSB, missed (the ramp spreads with the noise) | 0.5 LSB | tt / slow / fast | model | model |
 | Model against transistor codes | the eight DC inputs of adc_fast | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 against 64) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
 
 The logic runs in d_cosim and draws nothing in the transient, so the supply bench adds
@@ -145,26 +145,28 @@ its current from the flow's power report (doc/design_notes/flow.md).
 ## Noise
 
 The model bench takes each noise term of the converter at the corner of its run, referred
-to the input. The sampling and load terms are kT/C computations, and the ladder, reference
-and comparator terms are estimates from .noise, because ngspice has no periodic noise
-analysis. The plan's budget is given beside them.
+to the input. The sampling term is a kT/C computation, and the DAC, reference and
+comparator terms are estimates from .noise, because ngspice has no periodic noise
+analysis. The DAC term is the noise of the whole DAC chain (bias, reference buffer,
+drivers, ladder, bus regulators and load resistors) as a decision sees it against the
+hold, and it holds the ladder and load-resistor shares of the plan's budget.
 
 | Term | Budget | tt | slow | fast |
 |---|---|---|---|---|
 | sampling, kT/C on the summing node | 140 uV | 132 uV | 116 uV | 144 uV |
-| load resistors | 120 uV | 126 uV | 111 uV | 137 uV |
-| ladder | 180 uV | 224 uV | 199 uV | 243 uV |
+| DAC chain, with the load resistors and the ladder | 216 uV | 3395 uV | 3558 uV | 3822 uV |
 | sink and reference buffer | 120 uV | 134 uV | 123 uV | 145 uV |
 | comparator | 250 uV | 194 uV | 174 uV | 214 uV |
-| total | 380 uV | 373 uV | 333 uV | 407 uV |
+| total | 380 uV | 3406 uV | 3567 uV | 3833 uV |
 
-The figures are from the model bench of the sign-off run at commit 007705b. Every term but
-the comparator's exceeds its share at the fast corner, and the total there is 7 % over the
-budget. The W/L 12/6 units raised the ladder's term by about 11 %. The SNDR that the model
-reports with these terms still meets the specification at every corner, with 1.5 dB to
-spare at fast. The reference term reaches
-the input multiplied by about 3 at mid scale, and the reference buffer's noise at s
-(45 to 48 uV, against 40 uV planned) is listed in `signoff/pending`.
+The figures are from the model bench of this revision (doc/design_notes/model_bench.md).
+The DAC term's budget is the plan's ladder and load shares together. Almost all of the
+DAC term is the thermal noise of the two bus amplifiers, which the ladder's capacitance
+and conductance turn into current through the load resistors, and it keeps the model
+at 42.7 to 43.4 dB against the 56 dB that the specification requires. This is listed
+in `signoff/pending`. The reference term reaches the input multiplied by about 3 at mid
+scale, and the reference buffer's noise at s (45 to 48 uV, against 40 uV planned) is
+listed there too.
 
 ## Plots
 
@@ -187,12 +189,13 @@ specification allows.
 
 ![Spectrum of the model's -0.5 dBFS sine, fast corner, the worst of ten draws](model_spectrum_fast.png)
 
-The spectrum plot is made by `python3 -m scripts.plot_spectrum` from draw 9 of the model
+The spectrum plot is made by `python3 -m scripts.plot_spectrum` from draw 3 of the model
 bench at the fast corner (`signoff sim signoff/filadder.toml model --corner fast` on
-the bench of commit f636298, which gave the same 57.54 dB), the worst draw at the worst
-corner. The model's DAC settles with a time constant of 4 ns, computed from the load
-resistors and the summing node, while dac_settle shows a slower tail from the bus loops,
-so the model's SNDR is optimistic on settling.
+the bench and circuits of this revision, 42.68 dB), the worst draw at the worst corner.
+Its floor is the noise of the bus regulators. The model's DAC settles with a time
+constant of 4 ns, computed from the load resistors and the summing node, while
+dac_settle shows a slower tail from the bus loops, so the model's SNDR is optimistic on
+settling.
 
 ![Layout of the ladder core](m2m_ladder_layout.png)
 

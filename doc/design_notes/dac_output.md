@@ -156,3 +156,27 @@ Two faults made it worse. The second stage's gate needs 71 mV less at a quarter 
 DC operating points of the DAC chain as the top level wires it (bias, refbuf, dac_driver, the extracted m2m_ladder and dac_output), with mismatch in every device over ten samples, were run outside the project's benches and are not committed. For each sample the balance code that nulls busp − busn at code 512 in fast mode and the bit trims were found at tt and held at slow and fast, and the DNL was read at the major carries and the first four codes.
 
 At balance code 64, busp − busn spread from −2.9 to +2.5 mV over the ten samples, which is the balance amplifier's own offset, against a trim range of about ±1.06 mV. In seven samples busp − busn kept its sign from code 0 to code 127. The ladder DNL after trim was then 2.85, 4.43 and 1.76 LSB at tt, slow and fast. In the three samples whose balance code lay inside the range it was 0.08 LSB at tt but 0.76 LSB at slow and 0.61 LSB at fast, because the held trim and the amplifier's offset move apart with the corner. In the worst sample at tt the loop left −1.87 mV between the buses and 2.85 LSB of DNL. With the balance amplifier's output held so that busp − busn was nulled at code 512, and the bit trims found again, the DNL was 0.31 LSB, so the miss is the bus imbalance and not the ladder. The ladder_dnl row therefore holds only for the ladder between ideal buses, and the balance trim needs a wider range, or the balance amplifier a smaller offset, before the chain meets it.
+
+### Bus regulator noise at dacp − dacn
+
+The model bench takes the DAC chain's noise from .noise runs of the chain as the top level wires it (see model_bench.md). Those runs put 3.40, 3.56 and 3.82 mV rms of input-referred noise on each decision at tt, slow and fast, and the model then gives 43.44, 43.20 and 42.68 dB against the 56 dB of model_sndr (`signoff sim signoff/filadder.toml model`, bench of this revision, the circuits unchanged).
+
+A .noise run of the chain at tt, code 512, 100 Hz to 1 GHz, gave 3.55 mV rms at dacp − dacn. Of its power 60 % comes from the busn amplifier and 38 % from the busp amplifier, mostly the thermal noise of their diode loads, then the mirror devices and the input pair. The ladder, the cascodes and the balance amplifier give under 1 % each. An AC source in series with each amplifier's reference input showed how the noise reaches the output:
+
+| Source | 1 MHz | 10 MHz | 30 MHz | 100 MHz |
+|---|---|---|---|---|
+| busn amplifier, dacp − dacn per volt | 0.84 | 6.05 | 5.42 | 2.21 |
+| busp amplifier, dacp − dacn per volt | 2.17 | 1.91 | 2.59 | 2.79 |
+
+The busn amplifier moves both buses together, because the busp loop follows busn. The ladder's gate-channel capacitance then draws a displacement current that the code splits unequally between the buses, about 17.5 pF of differential capacitance at code 512. The busp amplifier moves busp − busn itself, which drives current through the ladder's own conductance (about 285 µS at code 512, so 2.17 V/V through R_L). Both amplifiers impress their noise up to about 100 MHz, because the 24 kΩ zero resistor holds their loop gain near 2.7 above the zero. The hold takes the noise at code 0 without the preamplifier's pole, so the hold sample weighs more than the strobe.
+
+Run on fast draw 1 of the same model bench, with only noise_dac changed, the model gave 55.81 dB at 0.5 mV and 54.21 dB at 0.7 mV, so the row needs noise_dac near 0.48 mV at the fast corner, eight times less than now. The thermal noise density of an amplifier at a given loop bandwidth falls only with the square root of its current, so sizing alone would need tens of times the amplifiers' current. Three changes were tried in scratch copies and not kept. The model bench ran at the fast corner on each, and loops and dac_settle at the fast corner where the table says so.
+
+| Attempt | noise_dac | model_sndr | Other rows at fast |
+|---|---|---|---|
+| none, this revision | 3822 µV | 42.68 dB | other_loops_pm 57.1°, dac_return 156.6 ns |
+| bus amplifiers with twice the tail and pair, nfet_01v8_lvt loads of W/L 2/4 and a 1.5 to 1 output mirror | 2303 µV | 46.43 dB | other_loops_pm 43.0°, dac_return 144.8 ns, dac_output 163.4 / 58.1 µA in fast / slow mode |
+| 0.8 pF MIM from each cascode drain to vdd, R_L C near 10 ns | 2869 µV | 44.78 dB | dac_return 162.3 ns |
+| bus amplifiers with three times the tail, lvt loads of W/L 2/8 and a 1 to 1 mirror, 1.2 pF on each drain, summing-node reset switches of W/L 0.42/1 | 1375 µV | 50.08 dB | dac_return 313.2 ns, balance loop without a crossing in fast mode, bus loops down to 29.5° in slow mode, dac_output 175.9 µA |
+
+The best attempt is six dB short, and it breaks other_loops_pm and dac_return, which are met. The regulators must hold the buses through an 80 µA code step within about 20 ns, and whatever noise they have is impressed on the ladder over that band, where the ladder's capacitance and conductance turn it into current through R_L. Neither changes without a new ladder, so the row needs regulators about eight times quieter at the same bandwidth, which the supply current allows only in part, or a change of the plan, which is reviewed before it is built. model_sndr stays open in `signoff/pending` with these figures.

@@ -18,7 +18,7 @@ drop = cm_span L[d] / vref, V_os = offset(drop)
 
 At each strobe (falling clock edge with `strobe_en` high, half a cycle after the trial change) the preamplifier input is
 
-x = v_s - v_dac(t_strobe) - V_os + n_comparator + n_ladder + n_load + n_reference
+x = v_s - v_dac(t_strobe) - V_os + n_comparator + n_dac + n_reference
 
 and the preamplifier, still moving from the previous decision's input x_prev, presents
 
@@ -26,7 +26,7 @@ y = x - (x - x_prev) exp(-(t_strobe - t_k)/tau_preamp)
 
 to the latch, which gives `cmp` = 1 when y >= 0. For the MSB, x_prev is the input at the hold with the DAC at code 0. A time constant of zero means settled.
 
-Every n is a Gaussian draw with the rms of its budget term, from one splitmix64 stream seeded by the caller and turned into normal values by Box-Muller. The sampling term is drawn once for each hold, and so is the reference term, because the reference buffer's loop (about 200 kHz unity gain in fast mode) holds its noise nearly constant over the 1.67 us of a conversion's decisions. The load, ladder and comparator terms are drawn once for each decision. The choice matters: with 2 LSB rms on one term and a constant input, a draw for each hold spreads the codes by 2.0 LSB rms and a draw for each decision by 1.45 LSB (tests/test_model_sim.py).
+Every n is a Gaussian draw with the rms of its budget term, from one splitmix64 stream seeded by the caller and turned into normal values by Box-Muller. The sampling term is drawn once for each hold, and so is the reference term, because the reference buffer's loop (about 200 kHz unity gain in fast mode) holds its noise nearly constant over the 1.67 us of a conversion's decisions. The DAC and comparator terms are drawn once for each decision. The DAC term is the noise of the whole DAC chain as a decision sees it, the difference between what the hold left on the summing nodes and what the strobe takes, so it carries both samples in one draw and leaves out the correlation between decisions. The choice matters: with 2 LSB rms on one term and a constant input, a draw for each hold spreads the codes by 2.0 LSB rms and a draw for each decision by 1.45 LSB (tests/test_model_sim.py).
 
 The model runs at 6 MHz in fast mode and 1.5 MHz in slow mode, so a strobe comes 83.3 ns or 333 ns after its trial change.
 
@@ -40,7 +40,7 @@ write_params checks a parameter set and writes it as text, and both read_params 
 | level | V | input that balances each trial code (ideal K vref/1024) |
 | offset | V, V | comparator offset against the drop of the decision common mode below vcm |
 | cm_span | V | drop of the common mode at full-scale trial level |
-| noise_sampling, noise_load, noise_ladder, noise_reference, noise_comparator | V rms | input-referred budget terms |
+| noise_sampling, noise_dac, noise_reference, noise_comparator | V rms | input-referred budget terms |
 | tau_dac, tau_preamp | s | settling time constants |
 
 convert() adds one dummy frame after reset, holding the first input, and drops its code. Every code is written with the number of the hold it belongs to, so a frame that gives no done shows up as a missing code and raises ModelError rather than shifting the codes that follow. 4096 conversions in fast mode take about 6 s.

@@ -1,6 +1,6 @@
 # Model bench
 
-The `model` bench feeds the real-number model with block figures simulated at the corner of the run, and reports the converter's SNDR and INL over the ten mismatch draws that ladder_dnl uses. It is a command bench (`python3 -m filadder.model_bench`) on the cells m2m_ladder, comparator and refbuf, with the ladder extracted for capacitance. signoff runs it once for each corner. Every ngspice run has one thread, the runs follow one another, and nothing is kept from one run of the bench to the next.
+The `model` bench feeds the real-number model with block figures simulated at the corner of the run, and reports the converter's SNDR and INL over the ten mismatch draws that ladder_dnl uses. It is a command bench (`python3 -m filadder.model_bench`) on the cells m2m_ladder, comparator, refbuf, dac_driver, dac_output, bias and sample_hold, with the ladder extracted for capacitance. signoff runs it once for each corner. Every ngspice run has one thread, the runs follow one another, and nothing is kept from one run of the bench to the next.
 
 ## Mismatch draws
 
@@ -15,13 +15,20 @@ Each figure is simulated or computed at the corner of the run. The ladder levels
 | level | ladder_dnl's trim search at typical on the draw, then a DC sweep of all 1024 codes at the corner with those trims held; level(K) = vref (I(K) - I(0)) / (2 I_ref (1 - p)) with I the current into busp less that into busn | simulated, each draw |
 | offset | the comparator_offset deck on the draw, four common modes from vcm - 0.29 V to vcm; the threshold at xp - xn is referred to the input by -C_sum/C_S = -2.1 | simulated, each draw |
 | noise_sampling | sqrt(2 k T C_sum) / C_S with C_sum = 2.1 pF | computed estimate |
-| noise_load | sqrt(2 k T / C_DAC), where C_DAC = 0.524 pF is C_D in series with the remaining 1.1 pF of the summing node | computed estimate |
-| noise_ladder | .noise of the ladder at code 512 between ideal buses, with R_L as the transresistance into dacp - dacn; the white density at 10 MHz times sqrt(1/(4 tau_dac)) | .noise estimate |
+| noise_dac | .noise of the DAC chain, weighted as the summing nodes take it (below) | .noise estimate |
 | noise_reference | .noise at s of refbuf in fast mode with the ladder at code 0 as load, 1 Hz to 16 MHz, times 3, because the full scale follows s and a mid-scale input sees (vref/2)/(vref/6) of its noise | .noise estimate |
 | noise_comparator | .noise of the comparator_noise circuit divided by the preamplifier's gain, times 2.1 | .noise estimate |
 | tau_dac | R_L C_DAC, with R_L = 3 R_ref / (1 - p) = 7.62 kOhm | computed |
 | tau_preamp | 1/(2 pi f) at the preamplifier's -3 dB frequency, from an AC run of the comparator_noise circuit | simulated |
 | cm_span | 0.29 V | architecture |
+
+The DAC chain's noise comes from two .noise runs of the chain as the top level wires it: bias, refbuf, dac_driver, the extracted m2m_ladder, dac_output with its load resistors, sample_hold tracking and the comparator idle, in fast mode with vref at 1.2 V behind 100 Ω, 10 µA into ibias and vin behind 1 kΩ. The trims are 158, 71, 17 and 8 and the balance code 66, the codes of the ladder without mismatch. The hold run is at code 0 and takes dacp − dacn less C_sum/C_D times xp − xn, which is what a hold freezes on the summing nodes, so the reset switches' filtering is in it. The strobe run is at code 512 and takes dacp − dacn. Each spectrum runs from 1 kHz to 1 GHz.
+
+A decision sees the difference between the strobe's sample, through the preamplifier's pole, and the hold's sample, so for a strobe at a delay T after the hold
+
+noise_dac² = max over T of ∫ (S_strobe(f) / (1 + (2π f tau_preamp)²) + S_hold(f)) (1 − cos 2π f T) df
+
+with T = 1 to 10 clock cycles of 6 MHz. The weight removes what the two samples share below 1/T and counts each once above it. The model draws noise_dac once for each decision, so the correlation between decisions is left out. The term holds the ladder's and the load resistors' noise, which the bench once gave as noise_ladder and noise_load, and it also holds the reset switches' kT/C that noise_sampling counts, which adds under 0.1 % to it.
 
 The model then converts, for every draw, a coherent sine and a slow ramp in fast mode. The sine has 4096 samples, 1021 cycles and an amplitude of -0.5 dBFS around vref/2. SNDR, SFDR and ENOB come from its spectrum without a window, and a record that is not coherent, short or garbled is refused. The ramp runs from 32 LSB below zero to 32 LSB above vref in 64 conversions for each LSB. The transition levels follow from its code density, and INL is taken against the end-point line.
 
@@ -34,33 +41,34 @@ The model then converts, for every draw, a coherent sine and a slow ramp in fast
 | inl_best_lsb | the smallest of the ten draws' largest \|INL\| |
 | ladder_inl_max_lsb | largest \|INL\| of the trimmed ladder levels themselves, without noise |
 | noise_*_uv, noise_total_uv, tau_dac_ns, tau_preamp_ns | the shared figures fed to the model |
+| dac_noise_hold_output_uv, dac_noise_strobe_output_uv | rms of each DAC noise spectrum, 1 kHz to 1 GHz, unweighted |
 
 ## Results
 
-The figures below come from `signoff sim signoff/filadder.toml model --corner CORNER` (slow and fast with `--out` to their own folders) on the bench of commit f636298, with the model of commit 15e8270 of the model branch copied into the clone, the ladder extracted and the comparator and refbuf as schematics. The runs at tt and slow shared the machine with each other, fast with model_agree, and all of them with other runs.
+The figures below come from `signoff sim signoff/filadder.toml model --corner CORNER --out FOLDER` on the bench and circuits of this revision, run in a clone with the three corners side by side, with the ladder extracted and every other cell a schematic. Each corner took about 11 min.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| sndr_db (worst draw) | 57.99 dB (draw 7) | 57.83 dB (draw 2) | 57.54 dB (draw 9) |
-| sndr_best_db | 58.23 dB (draw 3) | 58.62 dB (draw 6) | 57.85 dB (draw 4) |
-| sfdr_worst_db | 79.3 dB | 70.2 dB | 80.1 dB |
-| enob_worst | 9.34 | 9.31 | 9.27 |
-| inl_max_lsb | 0.466 | 0.650 | 0.375 |
-| inl_best_lsb | 0.217 | 0.246 | 0.242 |
-| ladder_inl_max_lsb | 0.268 | 0.521 | 0.233 |
+| sndr_db (worst draw) | 43.44 dB (draw 3) | 43.20 dB (draw 3) | 42.68 dB (draw 3) |
+| sndr_best_db | 43.86 dB (draw 8) | 43.47 dB (draw 9) | 42.97 dB (draw 8) |
+| sfdr_worst_db | 67.3 dB | 67.3 dB | 66.2 dB |
+| enob_worst | 6.92 | 6.88 | 6.80 |
+| inl_max_lsb | 2.13 | 2.21 | 2.45 |
+| inl_best_lsb | 1.57 | 1.75 | 1.90 |
+| ladder_inl_max_lsb | 0.182 | 0.397 | 0.222 |
 | noise_sampling_uv | 131.9 | 116.3 | 144.1 |
-| noise_load_uv | 125.8 | 110.9 | 137.4 |
-| noise_ladder_uv | 201.1 | 179.4 | 217.1 |
-| noise_reference_uv | 134.4 | 123.4 | 144.5 |
+| noise_dac_uv | 3395 | 3558 | 3822 |
+| noise_reference_uv | 134.4 | 123.4 | 144.6 |
 | noise_comparator_uv | 194.1 | 174.2 | 214.1 |
-| noise_total_uv | 359.7 | 321.8 | 391.8 |
+| noise_total_uv | 3406 | 3567 | 3833 |
+| dac_noise_hold_output_uv | 2814 | 3046 | 3289 |
+| dac_noise_strobe_output_uv | 3546 | 3277 | 3850 |
 | tau_dac_ns | 3.99 | 3.99 | 3.99 |
 | tau_preamp_ns | 7.46 | 6.53 | 7.75 |
-| run time | 21.5 min | 23.5 min | 22.3 min |
 
-Every draw meets model_sndr (56 dB) at each corner run. The stretch row model_inl (0.5 LSB) is met at tt and fast and missed at slow, where draws 4, 8 and 2 give 0.649, 0.642 and 0.582 LSB. Those are the draws whose trims drift most at slow, as ladder_dnl shows (0.744 LSB of DNL for sample 2 and 0.612 LSB for sample 8). The worst ladder DNL of the ten draws at tt is 0.111 LSB (draw 5), the figure that ladder_dnl gives at tt.
+No draw meets model_sndr (56 dB) at any corner. The DAC chain's noise, almost all of it from the two bus amplifiers of dac_output, sets the figure (dac_output.md, bus regulator noise). The stretch row model_inl is missed too, because the code-density ramp spreads with the same noise, while the trimmed ladder's own INL stays within 0.4 LSB.
 
-At tt a draw takes about 2 min. The trim search and the corner sweep take 25 s, the comparator offset search 9 s, the sine 5 s and the ramp 75 s of Icarus time, and the shared noise and AC runs take 3 s once.
+At tt a draw takes about a minute. The DAC chain's two .noise runs take about 10 s each, once.
 
 ## Limits of the figures
 
@@ -90,3 +98,5 @@ The first conversion after reset is the one that adc_fast misses (the dc_fast_ty
 ## Planted fault: a narrow comparator pair
 
 The circuit fault that the model must catch is the comparator's NMOS input pair written with W = 2 in place of 20 (tests/faults/narrow_comparator_pair.patch, `fails = "spec:model_sndr"`). In a scratch copy with the patch applied, `signoff sim signoff/filadder.toml model --corner fast` gave 55.10 and 55.14 dB for draws 1 and 2, against 56 dB, and then stopped at draw 3, whose ramp with its fixed margin of 32 LSB did not reach code 1023. The fault's comparator offset is large enough to pass that margin: it was -35.8 to -34.6 mV (about 30 LSB) over the common-mode range in draw 2. The ramp is now centred on the draw's mean comparator offset, so a draw with a large offset is measured instead of stopping the bench. With that change the same fault run at fast (commit 2ebb2c6 with the patch applied) finished all ten draws at 48.19 to 55.20 dB, so model_sndr missed at 48.19 dB (draw 3, with an SFDR of 58.0 dB).
+
+With the DAC chain's noise in the bench, model_sndr misses without the fault as well, so signoff cannot judge this fault until the row passes, and the fault stands in `signoff/pending`.
