@@ -26,7 +26,7 @@ d_cosim and Verilator.
 
 ## Results
 
-Figures come from the sign-off run of `.ci/run` at commit 007705b in a clean clone with an empty HOME, as CI runs it, except where a row names another run. signoff/filadder.toml ended SIGNOFF OPEN, every failed row being listed in `signoff/pending`, and signoff/m2m_ladder.toml ended SIGNOFF PASS. All four planted faults were caught. The ladder core is drawn and extracted for capacitance, and every other block is a schematic with junction areas and estimated wire loads. doc/datasheet.md has the full table, and doc/design_notes the runs behind the figures.
+Figures come from the sign-off run of `.ci/run` at commit 20a5b64 in a clean clone with an empty HOME, as CI runs it, except where a row names another run. signoff/filadder.toml ended SIGNOFF OPEN, every failed row being listed in `signoff/pending`, and signoff/m2m_ladder.toml ended SIGNOFF PASS. Three of the four planted faults were caught, and the comparator fault could not be judged, because its row, model_sndr, misses without it. The ladder core is drawn and extracted for capacitance, and every other block is a schematic with junction areas and estimated wire loads. doc/datasheet.md has the full table, and doc/design_notes the runs behind the figures.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Figures come from the sign-off run of `.ci/run` at commit 007705b in a clean clo
 | Logic after the stock OpenROAD flow: routing violations, setup / hold slack with a 5 % derate | 0 violations, no negative slack | 0; 47.1 / 0.79 ns at slow, 49.0 / 0.10 ns at fast | slow, fast | flow |
 | Model SNDR, -0.5 dBFS, worst of ten mismatch draws | at least 56 dB | 43.44 / 43.20 / 42.68 dB, missed (noise of the bus regulators) | tt / slow / fast | model |
 | Model INL after trim (stretch) | at most 0.5 LSB | 2.13 / 2.21 / 2.45 LSB, missed (the ramp spreads with the noise) | tt / slow / fast | model |
-| Model against transistor codes, eight DC inputs | at most 1 LSB | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 on the transistors, 64 on the model) | tt / slow / fast | model_agree |
+| Model against transistor codes, eight DC inputs | at most 1 LSB | 6 / 6 / 14 LSB, missed (first input after reset: 71, 71 and 79 on the transistors, 65 on the model) | tt / slow / fast | model_agree |
 
 Every open item, with its reason, is in `signoff/pending`, which `signoff run` prints. CPU time of every bench is in doc/run_times.md.
 

@@ -103,7 +103,7 @@ sets the bus amplifiers' offset, and is found at tt in fast mode with the buses 
 ## Results
 
 Unless a row names another run, figures come from the sign-off run of `.ci/run` at
-commit 007705b in a clean clone with an empty HOME, as CI runs it, which ended SIGNOFF
+commit 20a5b64 in a clean clone with an empty HOME, as CI runs it, which ended SIGNOFF
 OPEN for signoff/filadder.toml and SIGNOFF PASS for signoff/m2m_ladder.toml. The ladder core is drawn and extracted for
 capacitance, and every other block is a schematic with junction areas and estimated wire
 loads. Rows marked missed are listed in `signoff/pending` with their reasons.
@@ -137,7 +137,7 @@ loads. Rows marked missed are listed in `signoff/pending` with their reasons.
 | Logic power | 6 MHz, report_power estimate | 20.7 / 30.8 uW | | slow / fast | layout of the logic | flow |
 | Model SNDR, worst of ten mismatch draws | -0.5 dBFS, 4096 samples, fast mode | 43.44 / 43.20 / 42.68 dB, missed (noise of the bus regulators) | 56 dB | tt / slow / fast | model on block figures of the corner | model |
 | Model INL after trim, worst of ten draws (stretch) | code-density ramp | 2.13 / 2.21 / 2.45 LSB, missed (the ramp spreads with the noise) | 0.5 LSB | tt / slow / fast | model | model |
-| Model against transistor codes | the eight DC inputs of adc_fast | 7 / 7 / 15 LSB, missed (first input after reset: 71, 71 and 79 against 64) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
+| Model against transistor codes | the eight DC inputs of adc_fast | 6 / 6 / 14 LSB, missed (first input after reset: 71, 71 and 79 against 65) | 1 LSB | tt / slow / fast | model and extracted ladder | model_agree |
 
 The logic runs in d_cosim and draws nothing in the transient, so the supply bench adds
 its current from the flow's power report (doc/design_notes/flow.md).
@@ -159,7 +159,7 @@ hold, and it holds the ladder and load-resistor shares of the plan's budget.
 | comparator | 250 uV | 194 uV | 174 uV | 214 uV |
 | total | 380 uV | 3406 uV | 3567 uV | 3833 uV |
 
-The figures are from the model bench of this revision (doc/design_notes/model_bench.md).
+The figures are from the model bench of the sign-off run at commit 20a5b64.
 The DAC term's budget is the plan's ladder and load shares together. Almost all of the
 DAC term is the thermal noise of the two bus amplifiers, which the ladder's capacitance
 and conductance turn into current through the load resistors, and it keeps the model
@@ -191,7 +191,7 @@ specification allows.
 
 The spectrum plot is made by `python3 -m scripts.plot_spectrum` from draw 3 of the model
 bench at the fast corner (`signoff sim signoff/filadder.toml model --corner fast` on
-the bench and circuits of this revision, 42.68 dB), the worst draw at the worst corner.
+the bench and circuits of commit 20a5b64, which gave the same 42.68 dB in its sign-off run), the worst draw at the worst corner.
 Its floor is the noise of the bus regulators. The model's DAC settles with a time
 constant of 4 ns, computed from the load resistors and the summing node, while
 dac_settle shows a slower tail from the bus loops, so the model's SNDR is optimistic on

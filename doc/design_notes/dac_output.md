@@ -159,7 +159,7 @@ At balance code 64, busp − busn spread from −2.9 to +2.5 mV over the ten sam
 
 ### Bus regulator noise at dacp − dacn
 
-The model bench takes the DAC chain's noise from .noise runs of the chain as the top level wires it (see model_bench.md). Those runs put 3.40, 3.56 and 3.82 mV rms of input-referred noise on each decision at tt, slow and fast, and the model then gives 43.44, 43.20 and 42.68 dB against the 56 dB of model_sndr (`signoff sim signoff/filadder.toml model`, bench of this revision, the circuits unchanged).
+The model bench takes the DAC chain's noise from .noise runs of the chain as the top level wires it (see model_bench.md). Those runs put 3.40, 3.56 and 3.82 mV rms of input-referred noise on each decision at tt, slow and fast, and the model then gives 43.44, 43.20 and 42.68 dB against the 56 dB of model_sndr (sign-off run of `.ci/run` at commit 20a5b64, the circuits unchanged).
 
 A .noise run of the chain at tt, code 512, 100 Hz to 1 GHz, gave 3.55 mV rms at dacp − dacn. Of its power 60 % comes from the busn amplifier and 38 % from the busp amplifier, mostly the thermal noise of their diode loads, then the mirror devices and the input pair. The ladder, the cascodes and the balance amplifier give under 1 % each. An AC source in series with each amplifier's reference input showed how the noise reaches the output:
 

@@ -45,7 +45,7 @@ The model then converts, for every draw, a coherent sine and a slow ramp in fast
 
 ## Results
 
-The figures below come from `signoff sim signoff/filadder.toml model --corner CORNER --out FOLDER` on the bench and circuits of this revision, run in a clone with the three corners side by side, with the ladder extracted and every other cell a schematic. Each corner took about 11 min.
+The figures below come from the model bench of the sign-off run of `.ci/run` at commit 20a5b64 in a clean clone, with the ladder extracted and every other cell a schematic, and `signoff sim signoff/filadder.toml model` on the same files gave the same figures. Each corner took about 12 min in that run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
