@@ -266,8 +266,9 @@ cover marked pending is listed in ``signoff/pending`` with its reason.
      - Not mended yet.
      - ``ladder_dnl_chain`` (pending)
    * - R32
-     - The bus amplifiers' noise, impressed on the buses up to 100 MHz, reaches the
-       decisions at 3.4 to 3.8 mV rms, which the noise budget left out.
+     - The bus amplifiers' noise reaches the decisions at 3.4 to 3.8 mV rms, outside the
+       noise budget.
      - blocks the requirement
-     - Not mended yet; three attempts reached 50.1 dB.
+     - Not mended; three attempts reached 50.1 dB; noiseless bus amplifiers would still
+       give 55.84 dB at fast.
      - ``model`` (row ``model_sndr``, pending)

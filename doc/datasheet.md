@@ -163,9 +163,11 @@ The figures are from the model bench of the sign-off run at commit 20a5b64.
 The DAC term's budget is the plan's ladder and load shares together. Almost all of the
 DAC term is the thermal noise of the two bus amplifiers, which the ladder's capacitance
 and conductance turn into current through the load resistors, and it keeps the model
-at 42.7 to 43.4 dB against the 56 dB that the specification requires. This is listed
-in `signoff/pending`. The reference term reaches the input multiplied by about 3 at mid
-scale, and the reference buffer's noise at s (45 to 48 uV, against 40 uV planned) is
+at 42.7 to 43.4 dB against the 56 dB that the specification requires. With the two bus
+amplifiers noiseless, the rest of the chain gives 418 / 433 / 464 uV, and the model
+still gives 55.84 dB at the fast corner (scratch runs, doc/design_notes/dac_output.md),
+so the row needs a change of the DAC output's plan. This is listed in `signoff/pending`.
+The reference term reaches the input multiplied by about 3 at mid scale, and the reference buffer's noise at s (45 to 48 uV, against 40 uV planned) is
 listed there too.
 
 ## Plots

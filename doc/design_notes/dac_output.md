@@ -170,7 +170,7 @@ A .noise run of the chain at tt, code 512, 100 Hz to 1 GHz, gave 3.55 mV rms at 
 
 The busn amplifier moves both buses together, because the busp loop follows busn. The ladder's gate-channel capacitance then draws a displacement current that the code splits unequally between the buses, about 17.5 pF of differential capacitance at code 512. The busp amplifier moves busp − busn itself, which drives current through the ladder's own conductance (about 285 µS at code 512, so 2.17 V/V through R_L). Both amplifiers impress their noise up to about 100 MHz, because the 24 kΩ zero resistor holds their loop gain near 2.7 above the zero. The hold takes the noise at code 0 without the preamplifier's pole, so the hold sample weighs more than the strobe.
 
-Run on fast draw 1 of the same model bench, with only noise_dac changed, the model gave 55.81 dB at 0.5 mV and 54.21 dB at 0.7 mV, so the row needs noise_dac near 0.48 mV at the fast corner, eight times less than now. The thermal noise density of an amplifier at a given loop bandwidth falls only with the square root of its current, so sizing alone would need tens of times the amplifiers' current. Three changes were tried in scratch copies and not kept. The model bench ran at the fast corner on each, and loops and dac_settle at the fast corner where the table says so.
+Run on fast draw 1 of the same model bench, with only noise_dac changed, the model gave 55.81 dB at 0.5 mV and 54.21 dB at 0.7 mV, so on that draw the row needs noise_dac near 0.48 mV at the fast corner, eight times less than now. The thermal noise density of an amplifier at a given loop bandwidth falls only with the square root of its current, so sizing alone would need tens of times the amplifiers' current. Three changes were tried in scratch copies and not kept. The model bench ran at the fast corner on each, and loops and dac_settle at the fast corner where the table says so.
 
 | Attempt | noise_dac | model_sndr | Other rows at fast |
 |---|---|---|---|
@@ -179,4 +179,21 @@ Run on fast draw 1 of the same model bench, with only noise_dac changed, the mod
 | 0.8 pF MIM from each cascode drain to vdd, R_L C near 10 ns | 2869 µV | 44.78 dB | dac_return 162.3 ns |
 | bus amplifiers with three times the tail, lvt loads of W/L 2/8 and a 1 to 1 mirror, 1.2 pF on each drain, summing-node reset switches of W/L 0.42/1 | 1375 µV | 50.08 dB | dac_return 313.2 ns, balance loop without a crossing in fast mode, bus loops down to 29.5° in slow mode, dac_output 175.9 µA |
 
-The best attempt is six dB short, and it breaks other_loops_pm and dac_return, which are met. The regulators must hold the buses through an 80 µA code step within about 20 ns, and whatever noise they have is impressed on the ladder over that band, where the ladder's capacitance and conductance turn it into current through R_L. Neither changes without a new ladder, so the row needs regulators about eight times quieter at the same bandwidth, which the supply current allows only in part, or a change of the plan, which is reviewed before it is built. model_sndr stays open in `signoff/pending` with these figures.
+The best attempt is six dB short, and it breaks other_loops_pm and dac_return, which are met. The regulators must hold the buses through an 80 µA code step within about 20 ns, and whatever noise they have is impressed on the ladder over that band, where the ladder's capacitance and conductance turn it into current through R_L. Neither changes without a new ladder. The next section shows that no quieter regulator closes the gap.
+
+### What the rest of the chain leaves
+
+To see how far sizing can go, the two .noise runs of the model bench were repeated outside the project's benches, with the circuits of commit 24d185e, the same decks and grid (20 points a decade, 1 kHz to 1 GHz), and ngspice's per-device noise output. Each device's spectra were then weighted as the bench weighs the total (`sampled_noise`, the corner's tau_preamp). The sums reproduce the bench's noise_dac to the microvolt (3395, 3558 and 3822 µV at tt, slow and fast). Noise sources are independent, so a group's share is its own weighted power.
+
+| Group | tt | slow | fast |
+|---|---|---|---|
+| busn amplifier | 3163 µV | 3388 µV | 3553 µV |
+| busp amplifier | 1164 µV | 1003 µV | 1329 µV |
+| the two input pairs alone | 1296 µV | 1357 µV | 1486 µV |
+| everything but the two bus amplifiers | 418 µV | 433 µV | 464 µV |
+
+At the fast corner the busn amplifier's diode loads give 50 % of the power, its output mirror 21 % and its input pair 13 %. The pair runs at a gm/Id of 13.8 there, and each diode load has about the pair's gm.
+
+The rest of the chain is the cascodes and standing-current sinks (272 and 215 µV for the busn and busp sides), the reference buffer (119 µV and 74 µV for its sink), the summing-node reset switches (95 and 83 µV), the source resistor, the balance amplifier, the bias and the ladder. The model was then run on the parameter files of `signoff sim signoff/filadder.toml model` runs at each corner, made in a scratch copy of commit a8fbf5e with the model bench of commit 80bc9a5, which gave the sign-off run's figures to the last digit (43.44, 43.20 and 42.68 dB). Only noise_dac was replaced by that remainder, as if both bus amplifiers were noiseless. Over the ten draws it gave 56.41 to 56.68 dB at tt, 56.25 to 56.63 dB at slow and 55.84 to 56.17 dB at fast, so the worst corner still misses 56 dB.
+
+No sizing or operating point of the bus amplifiers can therefore meet model_sndr. Even noiseless amplifiers leave the worst draw 0.16 dB short at the fast corner. Amplifiers whose whole noise were that of their input pairs would still give about 1.5 mV. The row needs a change of the plan, in the way the DAC output takes the ladder's current or in how the noise budget is shared. That change is reviewed before it is built. model_sndr stays open with its best figure, 50.08 dB at the fast corner from the third attempt above.
