@@ -167,8 +167,8 @@ at 42.7 to 43.4 dB against the 56 dB that the specification requires. With the t
 amplifiers noiseless, the rest of the chain gives 418 / 433 / 464 uV, and the model
 still gives 55.84 dB at the fast corner (scratch runs, doc/design_notes/dac_output.md),
 so the row needs a change of the DAC output's plan. This is listed in `signoff/pending`.
-The reference term reaches the input multiplied by about 3 at mid scale, and the reference buffer's noise at s (45 to 48 uV, against 40 uV planned) is
-listed there too.
+The reference term reaches the input multiplied by about 3 at mid scale, and the
+reference buffer's noise at s (45 to 48 uV, against 40 uV planned) is listed there too.
 
 ## Plots
 

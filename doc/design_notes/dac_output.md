@@ -170,7 +170,7 @@ A .noise run of the chain at tt, code 512, 100 Hz to 1 GHz, gave 3.55 mV rms at 
 
 The busn amplifier moves both buses together, because the busp loop follows busn. The ladder's gate-channel capacitance then draws a displacement current that the code splits unequally between the buses, about 17.5 pF of differential capacitance at code 512. The busp amplifier moves busp − busn itself, which drives current through the ladder's own conductance (about 285 µS at code 512, so 2.17 V/V through R_L). Both amplifiers impress their noise up to about 100 MHz, because the 24 kΩ zero resistor holds their loop gain near 2.7 above the zero. The hold takes the noise at code 0 without the preamplifier's pole, so the hold sample weighs more than the strobe.
 
-Run on fast draw 1 of the same model bench, with only noise_dac changed, the model gave 55.81 dB at 0.5 mV and 54.21 dB at 0.7 mV, so on that draw the row needs noise_dac near 0.48 mV at the fast corner, eight times less than now. The thermal noise density of an amplifier at a given loop bandwidth falls only with the square root of its current, so sizing alone would need tens of times the amplifiers' current. Three changes were tried in scratch copies and not kept. The model bench ran at the fast corner on each, and loops and dac_settle at the fast corner where the table says so.
+Run on fast draw 1 of the same model bench, with only noise_dac changed, the model gave 55.81 dB at 0.5 mV and 54.21 dB at 0.7 mV, so on that draw the row needs noise_dac near 0.48 mV at the fast corner, eight times less than now. The thermal noise density of an amplifier at a given loop bandwidth falls only with the square root of its current. Three changes were tried in scratch copies and not kept. The model bench ran at the fast corner on each, and loops and dac_settle at the fast corner where the table says so.
 
 | Attempt | noise_dac | model_sndr | Other rows at fast |
 |---|---|---|---|
